@@ -1,0 +1,1 @@
+"""Trimmed sub-microamp bandgap reference: design scripts, model and trim procedure."""

@@ -1,0 +1,201 @@
+"""Start-up settling time of VREF."""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ("time", "vdd", "vref", "drop", "sense")
+MODES = ("ramp", "dip")
+
+BAND = 0.01
+EDGE = 0.01
+VREF_MIN = 0.556
+VREF_MAX = 0.644
+DROP_MIN = 0.45
+SENSE_MAX = 0.1
+
+# A supply step smaller than this, or than this share of the whole swing, is
+# taken for ripple and never for the final rise.
+MIN_RISE_V = 0.1
+MIN_RISE_SHARE = 0.1
+
+
+class SettleError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Settling:
+    seconds: float
+    reason: str | None
+    rise_start: float
+    target: float
+    vref_end: float
+
+
+def read_settle(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SettleError(f"{path} not found")
+
+    # Check the header
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise SettleError(f"{path} is empty")
+    names = tuple(name.lower() for name in lines[0].split())
+    if names != COLUMNS:
+        raise SettleError(f"{path} has columns {' '.join(names)}, expected {' '.join(COLUMNS)}")
+
+    # Parse the rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(COLUMNS):
+            raise SettleError(f"{path} line {number} has {len(fields)} fields, expected {len(COLUMNS)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise SettleError(f"{path} line {number} is not numeric: {line.strip()}") from None
+    if not rows:
+        raise SettleError(f"{path} holds no data")
+    return tuple(np.array(column) for column in zip(*rows))
+
+
+def crossing(t0, t1, v0, v1, level):
+    if v1 == v0:
+        return t1
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def rise_start(time, vdd):
+    swing = float(vdd.max() - vdd.min())
+    edge = EDGE * swing
+    end = float(vdd[-1])
+    least_rise = max(MIN_RISE_V, MIN_RISE_SHARE * swing)
+
+    # Find the lowest level before the final rise
+    later_min = np.minimum.accumulate(vdd[::-1])[::-1]
+    after = later_min[1:]
+    turns = np.nonzero((vdd[:-1] > after + edge) & (end - after >= least_rise))[0]
+    floor = float(after[turns[-1]]) if turns.size else float(later_min[0])
+    if end - floor < least_rise:
+        raise SettleError(f"the supply never rises (it ends at {end:.3f} V from a low of {floor:.3f} V)")
+
+    # Interpolate the last exit from the floor
+    level = floor + edge
+    last = int(np.nonzero(vdd <= level)[0][-1])
+    return crossing(time[last], time[last + 1], vdd[last], vdd[last + 1], level), last, swing
+
+
+def core_fault(drop, sense, where):
+    if not drop > DROP_MIN:
+        return f"core check failed {where}, drop is {drop:.3f} V and must be above {DROP_MIN} V"
+    if not sense < SENSE_MAX:
+        return f"core check failed {where}, sense is {sense:.3f} V and must be below {SENSE_MAX} V"
+    return None
+
+
+def window_fault(volts, what):
+    if not VREF_MIN <= volts <= VREF_MAX:
+        return f"{what} is {volts:.4f} V, outside {VREF_MIN} to {VREF_MAX} V"
+    return None
+
+
+def measure(time, vdd, vref, drop, sense, mode):
+    if mode not in MODES:
+        raise SettleError(f"unknown mode {mode}, expected one of {', '.join(MODES)}")
+
+    # Check the waveforms
+    waves = [np.asarray(wave, dtype=float) for wave in (time, vdd, vref, drop, sense)]
+    time, vdd, vref, drop, sense = waves
+    if any(wave.ndim != 1 or wave.size != time.size for wave in waves):
+        raise SettleError("the waveforms must be one-dimensional and of equal length")
+    if time.size < 2:
+        raise SettleError("at least two samples are needed")
+    if not all(np.isfinite(wave).all() for wave in waves):
+        raise SettleError("the waveforms contain non-finite values")
+    if not (np.diff(time) > 0).all():
+        raise SettleError("time does not increase at every sample")
+
+    start, start_index, swing = rise_start(time, vdd)
+    run_length = float(time[-1])
+    vref_end = float(vref[-1])
+
+    # Pick the target
+    faults = [core_fault(drop[-1], sense[-1], "at the end of the run")]
+    if mode == "ramp":
+        target = vref_end
+        faults.append(window_fault(vref_end, "VREF at the end of the run"))
+    else:
+        level_before = np.maximum.accumulate(vdd)
+        falls = np.nonzero(vdd < level_before - EDGE * swing)[0]
+        if not falls.size or falls[0] > start_index:
+            raise SettleError("dip mode, but the supply does not dip before its final rise")
+        before = falls[0] - 1
+        target = float(vref[before])
+        faults.append(core_fault(drop[before], sense[before], "before the dip"))
+        faults.append(window_fault(target, "VREF before the dip"))
+        faults.append(window_fault(vref_end, "VREF at the end of the run"))
+
+    # Fail a dead or parked run on its run length
+    faults = [fault for fault in faults if fault]
+    if faults:
+        return Settling(run_length, "; ".join(faults), start, target, vref_end)
+
+    # Resample from the rise start
+    first = int(np.searchsorted(time, start, side="right"))
+    after_time = np.concatenate(([start], time[first:]))
+    after_vref = np.concatenate(([np.interp(start, time, vref)], vref[first:]))
+
+    # Find the last band exit
+    tolerance = BAND * abs(target)
+    outside = np.nonzero(np.abs(after_vref - target) > tolerance)[0]
+    if not outside.size:
+        return Settling(0.0, None, start, target, vref_end)
+    last = int(outside[-1])
+    if last == after_vref.size - 1:
+        reason = f"VREF ends at {vref_end:.4f} V, outside the 1% band around {target:.4f} V"
+        return Settling(run_length, reason, start, target, vref_end)
+    edge = target + math.copysign(tolerance, after_vref[last] - target)
+    leaves = crossing(after_time[last], after_time[last + 1], after_vref[last], after_vref[last + 1], edge)
+    return Settling(leaves - start, None, start, target, vref_end)
+
+
+def settle_time(time, vdd, vref, drop, sense, mode):
+    """Settling time in seconds and the reason for a failed run, or None."""
+    result = measure(time, vdd, vref, drop, sense, mode)
+    return result.seconds, result.reason
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--mode", choices=MODES, required=True)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR") or ".")
+    args = parser.parse_args(argv)
+
+    # Read and measure
+    path = Path(args.dir) / "settle.dat"
+    try:
+        result = measure(*read_settle(path), args.mode)
+    except SettleError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+
+    # Report the figures
+    print(f"settle: {args.mode} run from {path}")
+    if result.reason:
+        print(f"settle: failed, {result.reason}")
+    print(f"rise_start_ms = {result.rise_start * 1e3:.6g}")
+    print(f"vref_target_v = {result.target:.6g}")
+    print(f"vref_end_v = {result.vref_end:.6g}")
+    print(f"settle_ms = {result.seconds * 1e3:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

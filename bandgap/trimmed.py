@@ -1,0 +1,130 @@
+"""Trimmed accuracy bench: trim at 27 C and 1.8 V, then read nine points."""
+
+import os
+import sys
+from pathlib import Path
+
+from bandgap.session import Session, SessionError
+from bandgap.trim import TESTER_MAX_LOAD_A, TrimError, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET = 0.600
+TRIM_POINT = (27, 1.8)
+TEMPERATURES = (0, 27, 70)
+SUPPLIES = (1.6, 1.8, 1.95)
+FAILED_MV = 1000.0
+
+BENCH = """
+* supply through 10 Ohm
+vsup sup 0 1.8
+rsup sup vdd 10
+
+* code pins at the rails through 1 kOhm
+vt0 ts0 0 0
+vt1 ts1 0 0
+vt2 ts2 0 0
+vt3 ts3 0 0
+vt4 ts4 0 0
+vt5 ts5 0 1.8
+rt0 ts0 t0 1k
+rt1 ts1 t1 1k
+rt2 ts2 t2 1k
+rt3 ts3 t3 1k
+rt4 ts4 t4 1k
+rt5 ts5 t5 1k
+
+xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref bandgap
+xload vref 0 bench_load
+
+* production measuring path, its largest allowed DC load
+itester vref 0 0
+"""
+
+
+def write_deck(folder):
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    levels = "\n".join(f".include {ROOT / name}" for name in (
+        "spice/bg_opamp.sp", "spice/bg_core.sp", "spice/bandgap.sp", "benches/loads.sp"))
+    deck = Path(folder) / "trimmed.sp"
+    deck.write_text(f"trimmed: trim search and nine points\n{header}\n{cells}\n{levels}\n{BENCH}\n.end\n")
+    return deck
+
+
+class Part:
+    """The macro in one ngspice session, set up and read one operating point at a time."""
+
+    def __init__(self, session):
+        self.session = session
+        self.supply = None
+        self.code = None
+
+    def set(self, temperature, supply, code):
+        self.session.command(f"option temp={temperature}")
+        self.supply = supply
+        self.code = code
+        self.session.command(f"alter vsup dc={supply}")
+        for bit in range(6):
+            level = supply if (code >> bit) & 1 else 0.0
+            self.session.command(f"alter vt{bit} dc={level}")
+
+    def read(self):
+        self.session.operating_point()
+        drop = self.session.value("v(xbg.vbg)-v(xbg.xcore.a)")
+        sense = self.session.value("v(xbg.xstart.sense)")
+        if not (drop > 0.45 and sense < 0.1):
+            raise TrimError(f"core check failed: drop {drop:.3f} V, sense {sense:.3f} V")
+        return self.session.value("v(vref)")
+
+
+def run(folder):
+    deck = write_deck(folder)
+    with Session(deck, folder, log=Path(folder) / "session.log") as session:
+        part = Part(session)
+
+        # trim through the tester's path
+        session.command(f"alter itester dc={TESTER_MAX_LOAD_A}")
+        temperature, supply = TRIM_POINT
+
+        def measure(code):
+            part.set(temperature, supply, code)
+            volts = part.read()
+            print(f"trimmed: code {code} reads {volts:.5f} V", flush=True)
+            return volts
+
+        result = trim(measure, target=TARGET)
+        print(f"trimmed: chose code {result.code}", flush=True)
+
+        # read the nine points with the application load only
+        session.command("alter itester dc=0")
+        part.set(temperature, supply, result.code)
+        shift = (part.read() - result.volts) * 1000
+        print(f"trimmed: the tester path moved VREF by {shift:+.4f} mV", flush=True)
+        worst = 0.0
+        for temperature in TEMPERATURES:
+            for supply in SUPPLIES:
+                part.set(temperature, supply, result.code)
+                error = (part.read() - TARGET) * 1000
+                print(f"trimmed: {temperature} C {supply} V error {error:+.3f} mV", flush=True)
+                worst = max(worst, abs(error))
+    return result.code, worst, abs(shift)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or "."
+    try:
+        code, worst, shift = run(folder)
+    except TrimError as error:
+        print(f"trimmed: failed, {error}")
+        code, worst, shift = -1, FAILED_MV, FAILED_MV
+    except (SessionError, KeyError, OSError) as error:
+        print(f"trimmed: simulation failed, {error}", file=sys.stderr)
+        return 1
+    print(f"code = {code}")
+    print(f"error_mv = {worst:.4f}")
+    print(f"tester_shift_mv = {shift:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

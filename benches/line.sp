@@ -1,0 +1,48 @@
+line: supply swept 1.6 to 1.95 V at mid code
+.include spice/bg_opamp.sp
+.include spice/bg_core.sp
+.include spice/bandgap.sp
+.include benches/loads.sp
+
+vsup sup 0 {vdd}
+rsup sup vdd 10
+
+* code 32, the high pin follows the supply
+et5 ts5 0 vdd 0 1
+vt0 ts0 0 0
+vt1 ts1 0 0
+vt2 ts2 0 0
+vt3 ts3 0 0
+vt4 ts4 0 0
+rt0 ts0 t0 1k
+rt1 ts1 t1 1k
+rt2 ts2 t2 1k
+rt3 ts3 t3 1k
+rt4 ts4 t4 1k
+rt5 ts5 t5 1k
+
+xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref bandgap
+xload vref 0 bench_load
+
+.control
+dc vsup 1.6 1.95 0.01
+
+* check the core over the whole sweep
+let drop = v(xbg.vbg) - v(xbg.xcore.a)
+let sense = v(xbg.xstart.sense)
+let drop_min_v = vecmin(drop)
+let sense_max_v = vecmax(sense)
+echo "drop_min_v = $&drop_min_v"
+echo "sense_max_v = $&sense_max_v"
+
+* widest output change, the supply steps by 10 mV
+let line = (vecmax(v(vref)) - vecmin(v(vref))) * 1000
+if drop_min_v > 0.45 & sense_max_v < 0.1
+  let line_mv = line
+else
+  echo "line: core check failed somewhere in the sweep"
+  let line_mv = 1000
+end
+echo "line_mv = $&line_mv"
+.endc
+.end

@@ -1,0 +1,51 @@
+noise: output noise 0.1 to 10 Hz at mid code
+.include spice/bg_opamp.sp
+.include spice/bg_core.sp
+.include spice/bandgap.sp
+.include benches/loads.sp
+
+vsup sup 0 dc {vdd} ac 1
+rsup sup vdd 10
+
+et5 ts5 0 vdd 0 1
+vt0 ts0 0 0
+vt1 ts1 0 0
+vt2 ts2 0 0
+vt3 ts3 0 0
+vt4 ts4 0 0
+rt0 ts0 t0 1k
+rt1 ts1 t1 1k
+rt2 ts2 t2 1k
+rt3 ts3 t3 1k
+rt4 ts4 t4 1k
+rt5 ts5 t5 1k
+
+xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref bandgap
+xload vref 0 bench_load
+
+.control
+op
+let drop = v(xbg.vbg) - v(xbg.xcore.a)
+let sense = v(xbg.xstart.sense)
+echo "drop_v = $&drop"
+echo "sense_v = $&sense"
+set core_ok = 0
+if drop > 0.45 & sense < 0.1
+  set core_ok = 1
+end
+
+* integrate the output density over the band
+noise v(vref) vsup dec 20 0.1 10
+setplot noise2
+let rms_v = onoise_total
+
+* peak to peak as 6.6 times rms, an estimate from .noise
+if $core_ok
+  let noise_uvpp = 6.6 * rms_v * 1e6
+else
+  echo "noise: core check failed, the noise is not read"
+  let noise_uvpp = 1e6
+end
+echo "noise_uvpp = $&noise_uvpp"
+.endc
+.end

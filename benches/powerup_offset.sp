@@ -1,0 +1,53 @@
+powerup_offset: 1 ms supply ramp with a 3 mV op-amp offset against the start
+.include spice/bg_opamp.sp
+.include benches/loads.sp
+
+* supply through 10 Ohm, ramp from 50 us
+vsup sup 0 pwl(0 0 50u 0 1.05m {vdd})
+rsup sup vdd 10
+
+* core built from its leaves, 3 sigma of offset in series with the op-amp's A input
+* The offset lowers the push that VA - VB gives below the working point.
+vos ain a dc -3m
+xamp ain b vbg pbias vdd 0 0 bg_opamp
+xres vbg a b c 0 bg_res
+xpnp a c 0 0 bg_pnp_array
+cwa a 0 30f
+cwb b 0 30f
+cwvbg vbg 0 60f
+
+* rest of the macro as in bandgap
+xstart vdd vbg pbias 0 0 bg_startup
+xtrim vbg t0 t1 t2 t3 t4 t5 vtap vdd 0 0 bg_trim
+xbuf vtap vref vref pbias vdd 0 0 bg_buffer
+cwtap vtap 0 50f
+cwref vref 0 100f
+xload vref 0 bench_load
+
+* code 32 from a register on the same supply
+et5 ts5 0 vdd 0 1
+vt0 ts0 0 0
+vt1 ts1 0 0
+vt2 ts2 0 0
+vt3 ts3 0 0
+vt4 ts4 0 0
+rt0 ts0 t0 1k
+rt1 ts1 t1 1k
+rt2 ts2 t2 1k
+rt3 ts3 t3 1k
+rt4 ts4 t4 1k
+rt5 ts5 t5 1k
+
+.save v(vdd) v(vref) v(vbg) v(a) v(xstart.sense)
+
+.control
+tran 0.2u 4m 0 2u
+
+* waveforms for the settling measure
+let drop = v(vbg) - v(a)
+let sense = v(xstart.sense)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat vdd vref drop sense
+.endc
+.end

@@ -1,0 +1,41 @@
+powerup_slow: 1 ms supply ramp at mid code
+.include spice/bg_opamp.sp
+.include spice/bg_core.sp
+.include spice/bandgap.sp
+.include benches/loads.sp
+
+* supply through 10 Ohm, ramp from 50 us
+vsup sup 0 pwl(0 0 50u 0 1.05m {vdd})
+rsup sup vddr 10
+vidd vddr vdd 0
+
+* code 32 from a register on the same supply, 1 kOhm and 1 ns edges
+et5 ts5 0 vdd 0 1
+vt0 ts0 0 0
+vt1 ts1 0 0
+vt2 ts2 0 0
+vt3 ts3 0 0
+vt4 ts4 0 0
+rt0 ts0 t0 1k
+rt1 ts1 t1 1k
+rt2 ts2 t2 1k
+rt3 ts3 t3 1k
+rt4 ts4 t4 1k
+rt5 ts5 t5 1k
+
+xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref bandgap
+xload vref 0 bench_load
+
+.save v(vdd) v(vref) v(xbg.vbg) v(xbg.xcore.a) v(xbg.xstart.sense)
+
+.control
+tran 0.2u 4m 0 2u
+
+* waveforms for the settling measure
+let drop = v(xbg.vbg) - v(xbg.xcore.a)
+let sense = v(xbg.xstart.sense)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat vdd vref drop sense
+.endc
+.end

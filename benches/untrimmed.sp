@@ -1,0 +1,43 @@
+untrimmed: output at mid code, operating point
+.include spice/bg_opamp.sp
+.include spice/bg_core.sp
+.include spice/bandgap.sp
+.include benches/loads.sp
+
+vsup sup 0 {vdd}
+rsup sup vdd 10
+
+* code 32, pins at the supply rails through 1 kOhm
+et5 ts5 0 vdd 0 1
+vt0 ts0 0 0
+vt1 ts1 0 0
+vt2 ts2 0 0
+vt3 ts3 0 0
+vt4 ts4 0 0
+rt0 ts0 t0 1k
+rt1 ts1 t1 1k
+rt2 ts2 t2 1k
+rt3 ts3 t3 1k
+rt4 ts4 t4 1k
+rt5 ts5 t5 1k
+
+xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref bandgap
+xload vref 0 bench_load
+
+.control
+op
+
+* read the output only from a running core
+let drop = v(xbg.vbg) - v(xbg.xcore.a)
+let sense = v(xbg.xstart.sense)
+echo "drop_v = $&drop"
+echo "sense_v = $&sense"
+if drop > 0.45 & sense < 0.1
+  let vref_v = v(vref)
+else
+  echo "untrimmed: core check failed, the output is not read"
+  let vref_v = 0
+end
+echo "vref_v = $&vref_v"
+.endc
+.end

@@ -1,0 +1,21 @@
+* Trimmed bandgap reference macro
+
+.subckt bandgap vdd vss vsub t0 t1 t2 t3 t4 t5 vref
+
+* core, drive and resistor top joined here
+xcore vdd vbg vbg pbias vss vsub bg_core
+
+* start-up on the shared pbias line
+xstart vdd vbg pbias vss vsub bg_startup
+
+* ladder and 64:1 tap tree
+xtrim vbg t0 t1 t2 t3 t4 t5 vtap vdd vss vsub bg_trim
+
+* unity-gain buffer, output and inverting input joined here
+xbuf vtap vref vref pbias vdd vss vsub bg_buffer
+
+* wire loads of the tap and output nets
+cwtap vtap vss 50f
+cwref vref vss 100f
+
+.ends bandgap

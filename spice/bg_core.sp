@@ -1,0 +1,19 @@
+* Kuijk bandgap core
+
+.subckt bg_core vdd vbg_drive vbg pbias vss vsub
+
+* op-amp forces A and B equal
+xamp a b vbg_drive pbias vdd vss vsub bg_opamp
+
+* R2a, R2b and R1 from the top node
+xres vbg a b c vsub bg_res
+
+* unit PNP on A, eight on the bottom of R1
+xpnp a c vss vsub bg_pnp_array
+
+* wire loads of the long core nets
+cwa a vss 30f
+cwb b vss 30f
+cwvbg vbg vss 60f
+
+.ends bg_core

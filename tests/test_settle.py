@@ -1,0 +1,249 @@
+"""Settling measure tests."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bandgap.settle import SettleError, main, settle_time
+
+ROOT = Path(__file__).resolve().parents[1]
+STEP = 1e-6
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+def pwl(time, points):
+    times, volts = zip(*points)
+    return np.interp(time, times, volts)
+
+
+def grid(stop, *breaks):
+    return np.unique(np.round(np.concatenate((np.arange(0.0, stop + STEP / 2, STEP), breaks)), 12))
+
+
+def ramp_run(ramp=10e-6, start=0.1e-3, tau=0.2e-3, final=0.6012, stop=4e-3, drop=0.55, sense=0.0):
+    time = grid(stop, start, start + ramp)
+    vdd = pwl(time, [(0, 0), (start, 0), (start + ramp, 1.8), (stop, 1.8)])
+    vref = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+    return time, vdd, vref, np.full_like(time, drop), np.full_like(time, sense)
+
+
+def dip_run(tau=0.25e-3, final=0.6, power_up=False, stop=3e-3):
+    fall, bottom, rise = 1.0e-3, 1.1e-3, 1.11e-3
+    time = grid(stop, fall, fall + 1e-6, bottom, rise)
+    if power_up:
+        vdd = pwl(time, [(0, 0), (0.05e-3, 0), (0.06e-3, 1.8), (fall, 1.8), (fall + 1e-6, 0.3),
+                         (bottom, 0.3), (rise, 1.8), (stop, 1.8)])
+    else:
+        vdd = pwl(time, [(0, 1.8), (fall, 1.8), (fall + 1e-6, 0.3), (bottom, 0.3), (rise, 1.8), (stop, 1.8)])
+
+    # Collapse during the dip, then recover from the knee
+    low = 0.6 * math.exp(-(bottom - fall) / 20e-6)
+    vref = np.full_like(time, 0.6)
+    during = (time >= fall) & (time < bottom)
+    vref[during] = 0.6 * np.exp(-(time[during] - fall) / 20e-6)
+    after = time >= bottom
+    vref[after] = final - (final - low) * np.exp(-(time[after] - bottom) / tau)
+
+    # Expect the recovery edge to start at the 1% crossing above 0.3 V
+    swing = 1.8 if power_up else 1.5
+    start = bottom + (rise - bottom) * 0.01 * swing / 1.5
+    exit_time = bottom + tau * math.log((0.6 - low) / 0.006)
+    return (time, vdd, vref, np.full_like(time, 0.55), np.zeros_like(time)), exit_time - start
+
+
+def write_dat(path, columns, names=("time", "vdd", "vref", "drop", "sense")):
+    lines = [" ".join(f"{name:<24}" for name in names)]
+    lines += [" ".join(f"{value: .15e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_cli(folder, mode, env=None, use_dir=True):
+    args = [sys.executable, "-m", "bandgap.settle", "--mode", mode]
+    if use_dir:
+        args += ["--dir", str(folder)]
+    run = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, env=env)
+    print(f"settle cli {mode}: exit {run.returncode}\n{run.stdout}{run.stderr}")
+    return run
+
+
+def figures(text):
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def test_fast_ramp_known_answer():
+    tau = 0.2e-3
+    seconds, reason = settle_time(*ramp_run(tau=tau), "ramp")
+    expected = tau * math.log(100) - 0.01 * 10e-6
+    print(f"fast ramp: {seconds * 1e3:.5f} ms, expected {expected * 1e3:.5f} ms")
+    assert reason is None
+    assert seconds == pytest.approx(expected, rel=1e-3)
+
+
+def test_slow_ramp_counts_from_ramp_start():
+    tau = 0.3e-3
+    seconds, reason = settle_time(*ramp_run(ramp=1e-3, tau=tau), "ramp")
+    expected = tau * math.log(100) - 0.01 * 1e-3
+    print(f"slow ramp: {seconds * 1e3:.5f} ms, expected {expected * 1e3:.5f} ms")
+    assert reason is None
+    assert seconds == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("final", [0.664, 0.536])
+def test_end_outside_window_reads_run_length(final):
+    seconds, reason = settle_time(*ramp_run(final=final), "ramp")
+    print(f"end at {final} V: {seconds * 1e3:.3f} ms, {reason}")
+    assert seconds == pytest.approx(4e-3)
+    assert "outside" in reason
+
+
+@pytest.mark.parametrize("drop, sense", [(0.3, 0.0), (0.55, 1.0)])
+def test_core_check_reads_run_length(drop, sense):
+    seconds, reason = settle_time(*ramp_run(drop=drop, sense=sense), "ramp")
+    print(f"drop {drop} V, sense {sense} V: {seconds * 1e3:.3f} ms, {reason}")
+    assert seconds == pytest.approx(4e-3)
+    assert "core check" in reason
+
+
+@pytest.mark.parametrize("power_up", [False, True])
+def test_dip_known_answer(power_up):
+    columns, expected = dip_run(power_up=power_up)
+    seconds, reason = settle_time(*columns, "dip")
+    print(f"dip, power-up {power_up}: {seconds * 1e3:.5f} ms, expected {expected * 1e3:.5f} ms")
+    assert reason is None
+    assert seconds == pytest.approx(expected, rel=1e-3)
+
+
+def test_dip_core_check_before_dip():
+    columns, _ = dip_run()
+    time, vdd, vref, drop, sense = columns
+    sense = np.where(time <= 1.0e-3, 1.0, 0.0)
+    seconds, reason = settle_time(time, vdd, vref, drop, sense, "dip")
+    print(f"dip with a parked core: {seconds * 1e3:.3f} ms, {reason}")
+    assert seconds == pytest.approx(3e-3)
+    assert "before the dip" in reason
+
+
+def test_dip_recovering_to_wrong_level():
+    columns, _ = dip_run(final=0.58)
+    seconds, reason = settle_time(*columns, "dip")
+    print(f"dip recovering to 0.58 V: {seconds * 1e3:.3f} ms, {reason}")
+    assert seconds == pytest.approx(3e-3)
+    assert "band" in reason
+
+
+def test_in_band_through_rise_is_zero():
+    columns, _ = dip_run()
+    time, vdd, vref, drop, sense = columns
+    seconds, reason = settle_time(time, vdd, np.full_like(time, 0.6), drop, sense, "dip")
+    print(f"dip with VREF held: {seconds * 1e3:.3f} ms")
+    assert reason is None
+    assert seconds == 0.0
+
+
+def test_out_of_band_at_rise_start_is_not_zero():
+    columns, _ = dip_run()
+    time, vdd, vref, drop, sense = columns
+    vref = np.full_like(time, 0.6)
+    vref[np.searchsorted(time, 1.1e-3)] = 0.5
+    seconds, reason = settle_time(time, vdd, vref, drop, sense, "dip")
+    print(f"dip with one low sample at the knee: {seconds * 1e6:.3f} us")
+    assert reason is None
+    assert 0 < seconds < 1e-6
+
+
+def test_dip_mode_needs_a_dip():
+    with pytest.raises(SettleError, match="dip"):
+        settle_time(*ramp_run(), "dip")
+
+
+@pytest.mark.parametrize("shape", ["flat", "falls"])
+def test_supply_that_never_rises(shape):
+    time, vdd, vref, drop, sense = ramp_run()
+    vdd = np.full_like(time, 1.8) if shape == "flat" else vdd[::-1].copy()
+    with pytest.raises(SettleError, match="never rises"):
+        settle_time(time, vdd, vref, drop, sense, "ramp")
+
+
+def test_bad_samples_are_refused():
+    time, vdd, vref, drop, sense = ramp_run()
+    broken = vref.copy()
+    broken[100] = math.nan
+    with pytest.raises(SettleError, match="non-finite"):
+        settle_time(time, vdd, broken, drop, sense, "ramp")
+    stalled = time.copy()
+    stalled[200] = stalled[199]
+    with pytest.raises(SettleError, match="increase"):
+        settle_time(stalled, vdd, vref, drop, sense, "ramp")
+
+
+def test_cli_reports_settle_ms(tmp_path):
+    write_dat(tmp_path / "settle.dat", ramp_run())
+    run = run_cli(tmp_path, "ramp")
+    assert run.returncode == 0
+    assert figures(run.stdout)["settle_ms"] == pytest.approx(0.2 * math.log(100) - 0.0001, rel=1e-3)
+
+
+def test_cli_reads_signoff_dir(tmp_path):
+    columns, expected = dip_run()
+    write_dat(tmp_path / "settle.dat", columns)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    run = run_cli(tmp_path, "dip", env=env, use_dir=False)
+    assert run.returncode == 0
+    assert figures(run.stdout)["settle_ms"] == pytest.approx(expected * 1e3, rel=1e-3)
+
+
+def test_cli_failed_run_prints_length_and_reason(tmp_path):
+    write_dat(tmp_path / "settle.dat", ramp_run(sense=1.0))
+    run = run_cli(tmp_path, "ramp")
+    assert run.returncode == 0
+    assert figures(run.stdout)["settle_ms"] == pytest.approx(4.0)
+    reasons = [line for line in run.stdout.splitlines() if "core check" in line]
+    assert len(reasons) == 1 and not FIGURE.match(reasons[0])
+
+
+def test_cli_main_in_process(tmp_path, capsys):
+    write_dat(tmp_path / "settle.dat", ramp_run())
+    assert main(["--mode", "ramp", "--dir", str(tmp_path)]) == 0
+    assert "settle_ms" in figures(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "not found"),
+    ("garbled", "not numeric"),
+    ("wrong name", "columns"),
+    ("header only", "no data"),
+    ("short row", "fields"),
+    ("nan", "non-finite"),
+    ("flat supply", "never rises"),
+])
+def test_cli_refuses_bad_files(tmp_path, case, message):
+    path = tmp_path / "settle.dat"
+    columns = list(ramp_run())
+    if case == "garbled":
+        write_dat(path, columns)
+        lines = path.read_text().splitlines()
+        lines[20] = "2.0e-05 0.0 abc 0.55 0.0"
+        path.write_text("\n".join(lines) + "\n")
+    elif case == "wrong name":
+        write_dat(path, columns, names=("time", "vdd", "vref", "drop", "sens"))
+    elif case == "header only":
+        write_dat(path, [column[:0] for column in columns])
+    elif case == "short row":
+        write_dat(path, columns)
+        path.write_text(path.read_text() + "5.0e-03 1.8 0.6\n")
+    elif case == "nan":
+        columns[2][10] = math.nan
+        write_dat(path, columns)
+    elif case == "flat supply":
+        columns[1] = np.full_like(columns[0], 1.8)
+        write_dat(path, columns)
+    run = run_cli(tmp_path, "ramp")
+    assert run.returncode != 0
+    assert "settle_ms" not in run.stdout
+    assert message in run.stderr
