@@ -42,7 +42,7 @@ pending:
 	@cat signoff/pending
 
 results:
-	$(PYTHON) -m bandgap.results --report build/signoff/ilmtrimbandgap/report.json --readme README.md
+	$(PYTHON) -m bandgap.results
 
 test: check-netlists gmid pytest signoff pending
 

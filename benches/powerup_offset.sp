@@ -24,19 +24,7 @@ cwtap vtap 0 50f
 cwref vref 0 100f
 xload vref 0 bench_load
 
-* code 32 from a register on the same supply
-et5 ts5 0 vdd 0 1
-vt0 ts0 0 0
-vt1 ts1 0 0
-vt2 ts2 0 0
-vt3 ts3 0 0
-vt4 ts4 0 0
-rt0 ts0 t0 1k
-rt1 ts1 t1 1k
-rt2 ts2 t2 1k
-rt3 ts3 t3 1k
-rt4 ts4 t4 1k
-rt5 ts5 t5 1k
+.include benches/mid_code.sp
 
 .save v(vdd) v(vref) v(vbg) v(a) v(xstart.sense)
 

@@ -9,19 +9,7 @@ vsup sup 0 pwl(0 0 50u 0 1.05m {vdd})
 rsup sup vddr 10
 vidd vddr vdd 0
 
-* code 32 from a register on the same supply, 1 kOhm and 1 ns edges
-et5 ts5 0 vdd 0 1
-vt0 ts0 0 0
-vt1 ts1 0 0
-vt2 ts2 0 0
-vt3 ts3 0 0
-vt4 ts4 0 0
-rt0 ts0 t0 1k
-rt1 ts1 t1 1k
-rt2 ts2 t2 1k
-rt3 ts3 t3 1k
-rt4 ts4 t4 1k
-rt5 ts5 t5 1k
+.include benches/mid_code.sp
 
 xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref bandgap
 xload vref 0 bench_load

@@ -1,0 +1,60 @@
+"""Write the results table of the README from a sign-off run."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+BEGIN = "<!-- results begin: written by python3 -m bandgap.results, do not edit by hand -->"
+END = "<!-- results end -->"
+
+
+class ResultsError(Exception):
+    pass
+
+
+def section(report, table, run):
+    data = json.loads(Path(report).read_text())
+    verdict = data.get("verdict")
+    if not verdict:
+        raise ResultsError(f"{report} has no verdict")
+    rows = Path(table).read_text().strip()
+    if not rows.startswith("| Row |"):
+        raise ResultsError(f"{table} is not a sign-off results table")
+    return "\n".join([
+        BEGIN,
+        f"Figures from {run}, with verdict {verdict}. Every figure comes from the schematic "
+        "(transistor-level SPICE of every block), none yet from an extracted layout.",
+        "",
+        rows,
+        END,
+    ])
+
+
+def replace(readme, text):
+    page = Path(readme).read_text()
+    if BEGIN not in page or END not in page:
+        raise ResultsError(f"{readme} has no results markers")
+    head, rest = page.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    Path(readme).write_text(head + text + tail)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--report", default="build/signoff/ilmtrimbandgap/report.json")
+    parser.add_argument("--table", default="build/signoff/ilmtrimbandgap/spec/table.md")
+    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--run", default="the last `signoff run signoff/ilmtrimbandgap.toml`")
+    args = parser.parse_args(argv)
+    try:
+        replace(args.readme, section(args.report, args.table, args.run))
+    except (OSError, ValueError, ResultsError) as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    print(f"results: wrote the table into {args.readme}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
