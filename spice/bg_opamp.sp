@@ -5,23 +5,23 @@
 * input pair and mirror
 xpair inp inn tail o1 vss vsub bg_inpair
 
-* tail, 2 units of the pbias diode, 37.5 nA
+* tail, 2 units of the pbias diode, about 36 nA at tt
 xmt1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* second stage, 3.75 times the mirror density, 75 nA
+* second stage, 3.75 times the mirror's width at its length, a quarter of the output current
 xm6_1 pbias o1 vss vsub sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xm6_2 pbias o1 vss vsub sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xm6_3 pbias o1 vss vsub sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xm6_4 pbias o1 vss vsub sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
-* pbias diode, 4 units at 19 nA/um, gm/ID 18
+* pbias diode, 4 units at 18 nA/um, gm/ID 18, VSG 0.85 V at tt
 xmd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output mirror, 16 units, 300 nA for core and ladder
+* output mirror, 16 units, 285 nA at tt for two core branches and the ladder
 xmo1 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo2 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo3 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
