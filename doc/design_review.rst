@@ -19,7 +19,7 @@ First review
      - A Miller capacitor from VBG back to o1 is positive feedback, because o1 to VBG does not invert. The loop gets right-half-plane poles near 7 kHz at tt.
      - high
      - Two MIM capacitors of 32 by 32 um (about 4 pF) across M6, from o1 to pbias.
-     - core_loop at every corner: 70.8, 71.4 and 70.2 degrees at tt, ss_cold and ff_hot. The powerup_fast waveforms of every corner settle without ringing, but VREF overshoots to 0.72 to 0.95 V on the way up (design note "VREF overshoot at power-up"). The overshoot check against a small supply step was not run.
+     - core_loop at every corner: 65.2, 67.3 and 63.5 degrees at tt, ss_cold and ff_hot, and 64.1 to 66.9 degrees at five crossings. The powerup_fast waveforms of every corner settle without ringing, but VREF overshoots to 0.72 to 0.95 V on the way up (design note "VREF overshoot at power-up"). The overshoot check against a small supply step was not run.
    * - 2
      - A voltage or inductor break between vbg_drive (a current output) and vbg reads the loop gain far too high and loses the VBG pole.
      - medium
@@ -29,12 +29,12 @@ First review
      - A single kill NMOS lets the start-up go at 0.35 to 0.48 V of VBG, where an opposing op-amp offset can park the core at VREF of about 0.2 V.
      - high
      - The kill NMOS sits on a diode-connected NMOS, so it needs one more VGS. An arm inverter and a current-limited sense driver give the injector a full-swing gate.
-     - startup_release: release between 0.75 and 0.99 V at every corner and both supply limits. core_push: VA - VB of at least 17.0 mV over VBG of 0.7 to 1.0 V. powerup_offset: a 3 mV opposing offset still settles in 1.04 ms at every corner. powerup_slow and supply_dip over 30 mismatch samples at ss_cold all settle (recorded in runs/).
+     - startup_release: release between 0.75 and 0.99 V at every corner and both supply limits. core_push: VA - VB of at least 17.0 mV over VBG of 0.7 to 1.0 V. powerup_offset: a 3 mV opposing offset still settles in 1.04 ms or less at every corner. powerup_slow, supply_dip and powerup_offset over 30 mismatch samples at ss_cold all settle (recorded in runs/).
    * - 4
      - A gate-grounded long PMOS pull-up carries 0.5 to 1.3 uA once the core is up, so the supply current row fails.
      - high
      - Pull-up of two PMOS of W=0.42 L=4 with their gates on VBG.
-     - powerup_fast: 447 nA at tt. startup_idle: 0.03, 0.003 and 1.7 nA at tt, ss_cold and ff_hot.
+     - powerup_fast: 447 nA at tt. startup_idle: 0.02, 0.005 and 1.7 nA at tt, ss_cold and ff_hot.
    * - 5
      - Settling judged against VREF's own end value passes a parked or dead reference.
      - medium

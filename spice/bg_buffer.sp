@@ -2,10 +2,10 @@
 
 .subckt bg_buffer inp inn out pbias vdd vss vsub
 
-* tail, 3 of the W=1 L=4 pbias units, about 56 nA at tt, gm/ID 17 (moderate inversion)
-xmt1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail, 3 of the W=18 L=1 pbias units, about 53 nA at tt, gm/ID 21
+xmt1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmt2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmt3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * input pair, 0.6 nA/um puts it deep in weak inversion (gm/ID 24)
 * W=48 L=1 gives 0.85 mV of VT sigma per device, short L keeps VSG low

@@ -12,10 +12,15 @@ r2 b 0 3k
 """
 
 
-def test_divider_and_alter(tmp_path):
+@pytest.fixture
+def deck(tmp_path):
+    path = tmp_path / "divider.sp"
+    path.write_text(DECK)
+    return path
+
+
+def test_divider_and_alter(deck, tmp_path):
     print("session: divider reads 0.75 V, then 1.5 V after alter")
-    deck = tmp_path / "divider.sp"
-    deck.write_text(DECK)
     with Session(deck, tmp_path) as session:
         session.operating_point()
         assert session.value("v(b)") == pytest.approx(0.75, rel=1e-6)
@@ -24,10 +29,8 @@ def test_divider_and_alter(tmp_path):
         assert session.value("v(b)") == pytest.approx(1.5, rel=1e-6)
 
 
-def test_unknown_vector_fails(tmp_path):
+def test_unknown_vector_fails(deck, tmp_path):
     print("session: an unknown vector must fail")
-    deck = tmp_path / "divider.sp"
-    deck.write_text(DECK)
     with Session(deck, tmp_path) as session:
         session.operating_point()
         with pytest.raises(SessionError):

@@ -1,8 +1,8 @@
 # ilmtrimbandgap
 
-A trimmed sub-microamp bandgap reference for SKY130 with 1.8 V MOS. It gives VREF = 0.600 V within 1% from 0 to 70 C after one trim at 27 C, runs from a storage capacitor held at 1.6 to 1.95 V, and draws under 0.5 uA at typical. It feeds the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip, and ships as a hard macro with its production trim procedure.
+A trimmed sub-microamp bandgap reference for SKY130 with 1.8 V MOS. It gives VREF = 0.600 V within 1% from 0 to 70 C after one trim at 27 C, runs from a storage capacitor held at 1.6 to 1.95 V, and draws 447 nA at typical (powerup_fast in the CI run below, schematic). It feeds the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip, and ships as a hard macro with its production trim procedure.
 
-The core is a resistor-loaded Kuijk bandgap with an 8:1 pnp_05v5 array and res_high_po resistors at about 93 nA a branch. A two-stage op-amp whose every device runs in weak inversion forces the two core nodes equal. A 12.5 MOhm ladder divides VBG down to 64 taps near 0.6 V, a 6-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. The op-amp tail, the buffer tail and the start-up all act on one gate line, pbias, so every current follows the core's and one start-up frees them all from the zero-current state.
+The core is a resistor-loaded Kuijk bandgap with an 8:1 pnp_05v5 array and res_high_po resistors at about 93 nA a branch at typical. A two-stage op-amp whose every device runs in weak inversion forces the two core nodes equal. A 12.5 MOhm ladder divides VBG down to 64 taps near 0.6 V, a 6-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. The op-amp tail, the buffer tail and the start-up all act on one gate line, pbias, so every current follows the core's and one start-up frees them all from the zero-current state.
 
 ```
  VDD ──┬──────────────┬───────────────────┬─────────────────┐
@@ -75,7 +75,7 @@ Rows that are not met yet, and parts of the specification that are not built yet
 
 ## Power-up
 
-The start-up senses VBG and pushes 175 to 640 nA into it until VBG passes 0.75 to 0.99 V. After a fast supply ramp VREF then overshoots to between 0.72 V (ss_cold) and 0.95 V (ff_hot) for a few tens of microseconds before it settles, which takes under 0.1 ms. Keep the LDO and the brown-out comparator off for the first 0.2 ms after VDD rises if your system cannot accept the overshoot.
+The start-up senses VBG and pushes at least 183 nA into it until VBG passes 0.75 to 0.99 V (startup_release in the CI run below, schematic). After a fast supply ramp VREF then overshoots to between 0.72 V (ss_cold) and 0.95 V (ff_hot) for a few tens of microseconds, and settles in under 0.1 ms (powerup_fast waveforms of the same run, schematic). Keep the LDO and the brown-out comparator off for the first 0.2 ms after VDD rises if your system cannot accept the overshoot.
 
 ## Production trim
 
