@@ -19,7 +19,7 @@ First review
      - A Miller capacitor from VBG back to o1 is positive feedback, because o1 to VBG does not invert. The loop gets right-half-plane poles near 7 kHz at tt.
      - high
      - Two MIM capacitors of 32 by 32 um (about 4 pF) across M6, from o1 to pbias.
-     - core_loop at every corner: 65.2, 67.3 and 63.5 degrees at tt, ss_cold and ff_hot, and 64.1 to 66.9 degrees at five crossings. The powerup_fast waveforms of every corner settle without ringing, but VREF overshoots to 0.72 to 0.95 V on the way up (design note "VREF overshoot at power-up"). The overshoot check against a small supply step was not run.
+     - core_loop at every corner: 65.2, 67.3 and 63.5 degrees at tt, ss_cold and ff_hot, and 64.1 to 66.9 degrees at five crossings. The powerup_fast waveforms of every corner settle without ringing, but VREF overshoots to 0.76 to 0.93 V on the way up (design note "VREF overshoot at power-up"). The overshoot check against a small supply step was not run.
    * - 2
      - A voltage or inductor break between vbg_drive (a current output) and vbg reads the loop gain far too high and loses the VBG pole.
      - medium

@@ -35,47 +35,48 @@ VSS and VSUB must be joined outside the macro only.
 ## Results
 
 <!-- results begin: written by python3 -m bandgap.results, do not edit by hand -->
-Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit 58cecd1 (2 cores, 2026-12-25), with verdict OPEN. Every figure comes from the schematic (transistor-level SPICE of every block), none yet from an extracted layout.
+Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit eee348e (8 cores, 2026-12-25), with verdict OPEN. Every figure comes from the schematic (transistor-level SPICE of every block), none yet from an extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Starts and regulates at mid code after a 10 us supply ramp, typical | at least 0.57, at most 0.63 | 0.59909 | V | tt | 0.59909 | 0.59909 | met on the schematic |
-| Starts and regulates at mid code, inside the trim range, every corner | at least 0.556, at most 0.644 | 0.59715 | V | ff_hot | 0.59715 | 0.60009 | met on the schematic |
-| Supply current at typical, 1.8 V, 27 C, with the extracted core | at most 700 | 446.74 | nA | tt | 446.74 | 446.74 | met on the schematic |
-| Untrimmed output at mid code over the mismatch set, typical | at least 0.57, at most 0.63 | 0.58242 | V | tt sample 15 | 0.58242 | 0.61264 | met on the schematic |
-| Error after the 27 C trim, over 0 to 70 C and 1.6 to 1.95 V, every corner and the mismatch set | at most 6 | 2.1978 | mV | ff_hot sample 6 | 0.2747 | 2.1978 | met on the schematic |
-| Smallest trim step over all 63 code steps | at least 1.4 | 1.5856 | mV | ff_hot | 1.5856 | 1.5931 | met on the schematic |
-| Largest trim step over all 63 code steps | at most 1.8 | 1.5997 | mV | ss_cold | 1.5914 | 1.5997 | met on the schematic |
-| Trim range below mid code (code 32 to code 0) | at least 44 | 50.763 | mV | ff_hot | 50.763 | 51.006 | met on the schematic |
-| Trim range above mid code (code 32 to code 63) | at least 44 | 49.212 | mV | ff_hot | 49.212 | 49.448 | met on the schematic |
-| Output change over a 1.6 to 1.95 V supply sweep | at most 2 | 0.092995 | mV | ss_cold | 0.087426 | 0.092995 | met on the schematic |
-| Settling to 1% after a 10 us supply ramp, from the ramp's start | at most 2 | 0.089465 | ms | ss_cold | 0.056754 | 0.089465 | met on the schematic |
-| Settling to 1% after a 1 ms supply ramp, from the ramp's start | at most 2 | 1.0367 | ms | ss_cold | 1.0182 | 1.0367 | met on the schematic |
-| Settling to 1% after a dip from 1.8 V to 0.3 V and back, from the start of the recovery | at most 2 | 0.057268 | ms | ss_cold | 0.044892 | 0.057268 | met on the schematic |
-| Phase margin of the core loop | at least 45 | 70.24 | deg | ff_hot | 70.24 | 71.41 | met on the schematic |
-| Phase margin of the buffer loop, with the LDO input pair and 5 pF | at least 45 | 85.3 | deg | ff_hot | 85.3 | 86.73 | met on the schematic |
-| Output noise, 0.1 to 10 Hz, peak to peak, estimated from .noise | at most 30 | 1092.5 | uV | tt | 1073.7 | 1092.5 | missed on the schematic (stretch) |
-| Supply rejection at 1 kHz | at least 40 | 6.9019 | dB | ss_cold | 6.9019 | 10.726 | missed on the schematic (stretch) |
+| Starts and regulates at mid code after a 10 us supply ramp, typical | at least 0.57, at most 0.63 | 0.59912 | V | tt | 0.59912 | 0.59912 | met on the schematic |
+| Starts and regulates at mid code, inside the trim range, every corner | at least 0.556, at most 0.644 | 0.59721 | V | ff_hot | 0.59721 | 0.6001 | met on the schematic |
+| Supply current at typical, 1.8 V, 27 C, with the extracted core | at most 700 | 446.55 | nA | tt | 446.55 | 446.55 | met on the schematic |
+| Untrimmed output at mid code over the mismatch set, typical | at least 0.57, at most 0.63 | 0.58248 | V | tt sample 15 | 0.58248 | 0.61268 | met on the schematic |
+| Error after the 27 C trim, over 0 to 70 C and 1.6 to 1.95 V, every corner and the mismatch set | at most 6 | 2.1159 | mV | ff_hot sample 6 | 0.3323 | 2.1159 | met on the schematic |
+| Smallest trim step over all 63 code steps | at least 1.4 | 1.5858 | mV | ff_hot | 1.5858 | 1.5932 | met on the schematic |
+| Largest trim step over all 63 code steps | at most 1.8 | 1.5997 | mV | ss_cold | 1.5916 | 1.5997 | met on the schematic |
+| Trim range below mid code (code 32 to code 0) | at least 44 | 50.767 | mV | ff_hot | 50.767 | 51.007 | met on the schematic |
+| Trim range above mid code (code 32 to code 63) | at least 44 | 49.216 | mV | ff_hot | 49.216 | 49.448 | met on the schematic |
+| Output change over a 1.6 to 1.95 V supply sweep | at most 2 | 0.11101 | mV | ss_cold | 0.10469 | 0.11101 | met on the schematic |
+| Settling to 1% after a 10 us supply ramp, from the ramp's start | at most 2 | 0.085394 | ms | ss_cold | 0.050728 | 0.085394 | met on the schematic |
+| Settling to 1% after a 1 ms supply ramp, from the ramp's start | at most 2 | 1.032 | ms | ss_cold | 1.0131 | 1.032 | met on the schematic |
+| Settling to 1% after a dip from 1.8 V to 0.3 V and back, from the start of the recovery | at most 2 | 0.068753 | ms | ss_cold | 0.047609 | 0.068753 | met on the schematic |
+| Phase margin of the core loop | at least 45 | 63.48 | deg | ff_hot | 63.48 | 67.3 | met on the schematic |
+| Phase margin of the buffer loop, with the LDO input pair and 5 pF | at least 45 | 85.34 | deg | ff_hot | 85.34 | 86.77 | met on the schematic |
+| Output noise, 0.1 to 10 Hz, peak to peak, estimated from .noise | at most 30 | 1092.4 | uV | tt | 1073.6 | 1092.4 | missed on the schematic (stretch) |
+| Supply rejection at 1 kHz | at least 40 | 6.8092 | dB | ss_cold | 6.8092 | 10.725 | missed on the schematic (stretch) |
 | Largest difference between the model's untrimmed output and the transistors, 0 to 70 C | at most 1.5 |  | mV |  |  |  | not measured |
 | Failures of the self-checking trim register bench | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed trim register, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed trim register, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed trim register | at most 0 |  |  |  |  |  | not measured |
-| Start-up current once the core is up, every corner | at most 10 | 1.738 | nA | ff_hot | 0.0030764 | 1.738 | met on the schematic |
+| Start-up current once the core is up, every corner | at most 10 | 1.735 | nA | ff_hot | 0.0051652 | 1.735 | met on the schematic |
+| Lowest gm/ID over every op-amp device in the running macro | at least 20 | 21.364 | 1/V | ff_hot | 21.364 | 22.607 | met on the schematic |
 | Lowest VBG at which the start-up lets go, 1.6 and 1.95 V | at least 0.7 | 0.75 | V | ff_hot | 0.75 | 0.79 | met on the schematic |
 | Highest VBG at which the start-up lets go, 1.6 and 1.95 V | at most 1 | 0.99 | V | ss_cold | 0.93 | 0.99 | met on the schematic |
-| Current the start-up pushes into VBG from the zero state, 1.6 and 1.95 V | at least 100 | 174.81 | nA | ss_cold | 174.81 | 303.41 | met on the schematic |
+| Current the start-up pushes into VBG from the zero state, 1.6 and 1.95 V | at least 100 | 183.06 | nA | ss_cold | 183.06 | 311.95 | met on the schematic |
 | Smallest VA - VB of the open core while the start-up lets go, VBG 0.7 to 1.0 V | at least 10 | 17.044 | mV | ff_hot | 17.044 | 17.34 | met on the schematic |
-| Settling after a 1 ms ramp with 3 mV of op-amp offset against the start | at most 2 | 1.0416 | ms | ss_cold | 1.0212 | 1.0416 | met on the schematic |
-| VREF moved by the largest DC load of the production measuring path, 0.1 nA, at the trim point | at most 0.3 | 0.1844 | mV | ss_cold sample 12 | 0.1288 | 0.1844 | met on the schematic |
+| Settling after a 1 ms ramp with 3 mV of op-amp offset against the start | at most 2 | 1.0361 | ms | ss_cold | 1.0153 | 1.0361 | met on the schematic |
+| VREF moved by the largest DC load of the production measuring path, 0.1 nA, at the trim point | at most 0.3 | 0.1812 | mV | ss_cold sample 8 | 0.1329 | 0.1812 | met on the schematic |
 <!-- results end -->
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons. The noise and PSRR rows are stretch goals and gate nothing.
 
 ## Power-up
 
-The start-up senses VBG and pushes at least 183 nA into it until VBG passes 0.75 to 0.99 V (startup_release in the CI run below, schematic). After a fast supply ramp VREF then overshoots to between 0.72 V (ss_cold) and 0.95 V (ff_hot) for a few tens of microseconds, and settles in under 0.1 ms (powerup_fast waveforms of the same run, schematic). Keep the LDO and the brown-out comparator off for the first 0.2 ms after VDD rises if your system cannot accept the overshoot.
+The start-up senses VBG and pushes at least 183 nA into it until VBG passes 0.75 to 0.99 V (startup_release in the CI run below, schematic). After a fast supply ramp VREF then overshoots to between 0.76 V (ss_cold) and 0.93 V (ff_hot) for a few tens of microseconds, and settles in under 0.1 ms (powerup_fast waveforms of the same run, schematic). Keep the LDO and the brown-out comparator off for the first 0.2 ms after VDD rises if your system cannot accept the overshoot.
 
 ## Production trim
 
