@@ -2,7 +2,7 @@
 
 A trimmed sub-microamp bandgap reference for SKY130 with 1.8 V MOS. It gives VREF = 0.600 V within 1% from 0 to 70 C after one trim at 27 C, runs from a storage capacitor held at 1.6 to 1.95 V, and draws 447 nA at typical (powerup_fast in the CI run below, schematic). It feeds the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip, and ships as a hard macro with its production trim procedure.
 
-The core is a resistor-loaded Kuijk bandgap with an 8:1 pnp_05v5 array and res_high_po resistors at about 93 nA a branch at typical. A two-stage op-amp whose every device runs in weak inversion forces the two core nodes equal. A 12.5 MOhm ladder divides VBG down to 64 taps near 0.6 V, a 6-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. The op-amp tail, the buffer tail and the start-up all act on one gate line, pbias, so every current follows the core's and one start-up frees them all from the zero-current state.
+The core is a resistor-loaded Kuijk bandgap with an 8:1 pnp_05v5 array and res_high_po resistors at about 93 nA a branch at typical (VT ln 8 over the 585 kOhm of R1, a hand figure from the kit's resistor model). A two-stage op-amp whose every device runs in weak inversion forces the two core nodes equal. A 12.5 MOhm ladder divides VBG down to 64 taps near 0.6 V, a 6-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. The op-amp tail, the buffer tail and the start-up all act on one gate line, pbias, so every current follows the core's and one start-up frees them all from the zero-current state.
 
 ```
  VDD ──┬──────────────┬───────────────────┬─────────────────┐
