@@ -4,10 +4,12 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN := signoff/ilmtrimbandgap.toml
 NETLISTS := spice/bg_res.sp spice/bg_trim.sp
+DRAWN := bg_pnp_array bg_res bg_inpair
+GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists gmid check-netlists pytest signoff pending test results clean
+.PHONY: all netlists layout gmid check-netlists pytest signoff pending test results clean
 
-all: netlists gmid signoff results
+all: netlists layout gmid signoff results
 
 # regular netlists typed out by their generators
 spice/bg_res.sp: spice/make_bg_res.py
@@ -17,6 +19,13 @@ spice/bg_trim.sp: spice/make_bg_trim.py
 	$(PYTHON) spice/make_bg_trim.py > $@
 
 netlists: $(NETLISTS)
+
+# drawn core, written by the gdstk scripts
+build/gds/%.gds: layout/%.py layout/layers.py
+	@mkdir -p build/gds
+	$(PYTHON) layout/$*.py $@
+
+layout: $(GDS)
 
 # fail when a committed netlist differs from its generator's output
 check-netlists:
@@ -30,7 +39,7 @@ gmid:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff: $$config"; \
@@ -44,7 +53,7 @@ pending:
 results:
 	$(PYTHON) -m bandgap.results
 
-test: check-netlists gmid pytest signoff pending
+test: check-netlists layout gmid pytest signoff pending
 
 clean:
 	rm -rf build

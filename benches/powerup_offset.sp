@@ -12,8 +12,6 @@ vos ain a dc -3m
 xamp ain b vbg pbias vdd 0 0 bg_opamp
 xres vbg a b c 0 bg_res
 xpnp a c 0 0 bg_pnp_array
-cwa a 0 30f
-cwb b 0 30f
 cwvbg vbg 0 60f
 
 * rest of the macro as in bandgap

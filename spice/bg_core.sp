@@ -11,9 +11,7 @@ xres vbg a b c vsub bg_res
 * unit PNP on A, eight on the bottom of R1
 xpnp a c vss vsub bg_pnp_array
 
-* wire loads of the long core nets
-cwa a vss 30f
-cwb b vss 30f
+* wire load of VBG to the ladder and the op-amp output, A and B are drawn
 cwvbg vbg vss 60f
 
 .ends bg_core
