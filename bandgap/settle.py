@@ -36,6 +36,7 @@ class Settling:
     rise_start: float
     target: float
     vref_end: float
+    peak: float
 
 
 def read_settle(path):
@@ -125,6 +126,7 @@ def measure(time, vdd, vref, drop, sense, mode):
     start, start_index, swing = rise_start(time, vdd)
     run_length = float(time[-1])
     vref_end = float(vref[-1])
+    peak = float(vref.max())
 
     # Pick the target
     faults = [core_fault(drop[-1], sense[-1], "at the end of the run")]
@@ -145,7 +147,7 @@ def measure(time, vdd, vref, drop, sense, mode):
     # Fail a dead or parked run on its run length
     faults = [fault for fault in faults if fault]
     if faults:
-        return Settling(run_length, "; ".join(faults), start, target, vref_end)
+        return Settling(run_length, "; ".join(faults), start, target, vref_end, peak)
 
     # Resample from the rise start
     first = int(np.searchsorted(time, start, side="right"))
@@ -156,14 +158,14 @@ def measure(time, vdd, vref, drop, sense, mode):
     tolerance = BAND * abs(target)
     outside = np.nonzero(np.abs(after_vref - target) > tolerance)[0]
     if not outside.size:
-        return Settling(0.0, None, start, target, vref_end)
+        return Settling(0.0, None, start, target, vref_end, peak)
     last = int(outside[-1])
     if last == after_vref.size - 1:
         reason = f"VREF ends at {vref_end:.4f} V, outside the 1% band around {target:.4f} V"
-        return Settling(run_length, reason, start, target, vref_end)
+        return Settling(run_length, reason, start, target, vref_end, peak)
     edge = target + math.copysign(tolerance, after_vref[last] - target)
     leaves = crossing(after_time[last], after_time[last + 1], after_vref[last], after_vref[last + 1], edge)
-    return Settling(leaves - start, None, start, target, vref_end)
+    return Settling(leaves - start, None, start, target, vref_end, peak)
 
 
 def settle_time(time, vdd, vref, drop, sense, mode):
@@ -193,6 +195,7 @@ def main(argv=None):
     print(f"rise_start_ms = {result.rise_start * 1e3:.6g}")
     print(f"vref_target_v = {result.target:.6g}")
     print(f"vref_end_v = {result.vref_end:.6g}")
+    print(f"vref_peak_v = {result.peak:.6g}")
     print(f"settle_ms = {result.seconds * 1e3:.6g}")
     return 0
 

@@ -17,7 +17,7 @@ xload vref 0 bench_load
 .save v(vdd) v(vref) v(xbg.vbg) v(xbg.xcore.a) v(xbg.xstart.sense) i(vidd)
 .save @m.xbg.xstart.xmp1.msky130_fd_pr__pfet_01v8[id]
 .save @m.xbg.xstart.xmap.msky130_fd_pr__pfet_01v8[id]
-.save @m.xbg.xstart.xmsp1.msky130_fd_pr__pfet_01v8[id]
+.save @m.xbg.xstart.xmsw.msky130_fd_pr__pfet_01v8[id]
 .save @m.xbg.xstart.xmi.msky130_fd_pr__nfet_01v8[id]
 
 .control
@@ -30,7 +30,7 @@ let idd_na = idd_a * 1e9
 echo "idd_na = $&idd_na"
 
 * start-up idle current, every path it has from vdd
-let startup = abs(@m.xbg.xstart.xmp1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbg.xstart.xmap.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbg.xstart.xmsp1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbg.xstart.xmi.msky130_fd_pr__nfet_01v8[id])
+let startup = abs(@m.xbg.xstart.xmp1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbg.xstart.xmap.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbg.xstart.xmsw.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbg.xstart.xmi.msky130_fd_pr__nfet_01v8[id])
 meas tran startup_idle_a avg startup from=3.5m to=4m
 let startup_idle_na = startup_idle_a * 1e9
 echo "startup_idle_na = $&startup_idle_na"

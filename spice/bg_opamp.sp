@@ -40,10 +40,12 @@ xmo14 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.5
 xmo15 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xmo16 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
-* Miller capacitor across M6, where the gain is about -1
-* From VBG back to o1 it would be positive feedback, because o1 to VBG does not invert.
-xcc1 o1 pbias sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcc2 o1 pbias sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* dominant pole at o1, about 5 pF to ground
+* Grounded, so that pbias follows VDD in ripple and in a ramp. A capacitor
+* from VBG back to o1 would be positive feedback, because o1 to VBG does not
+* invert. 5 pF rather than 8 pF lets o1 charge in time on a starved 1 ms ramp.
+xcc1 o1 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcc2 o1 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * wire load, pbias runs to the start-up and buffer
 cwpb pbias vss 50f

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bandgap.settle import SettleError, main, settle_time
+from bandgap.settle import SettleError, main, measure, settle_time
 
 ROOT = Path(__file__).resolve().parents[1]
 STEP = 1e-6
@@ -182,11 +182,43 @@ def test_bad_samples_are_refused():
         settle_time(stalled, vdd, vref, drop, sense, "ramp")
 
 
+def overshoot(columns, at, height, width=5e-6):
+    time, vdd, vref, drop, sense = columns
+    bump = height * np.exp(-(((time - at) / width) ** 2))
+    return time, vdd, vref + bump, drop, sense
+
+
+@pytest.mark.parametrize("early, late", [(0.08, 0.03), (0.03, 0.08)])
+def test_peak_is_the_highest_of_two_overshoots(early, late):
+    columns = ramp_run(tau=20e-6)
+    columns = overshoot(columns, 0.5e-3, early)
+    columns = overshoot(columns, 2.0e-3, late)
+    result = measure(*columns, "ramp")
+    expected = 0.6012 + max(early, late)
+    print(f"peak with bumps {early} then {late} V: {result.peak:.5f} V, expected {expected:.5f} V")
+    assert result.peak == pytest.approx(expected, abs=2e-4)
+
+
+def test_peak_of_dip_recovery():
+    columns, _ = dip_run(tau=20e-6)
+    columns = overshoot(columns, 1.5e-3, 0.05)
+    result = measure(*columns, "dip")
+    print(f"dip peak: {result.peak:.5f} V")
+    assert result.peak == pytest.approx(0.65, abs=2e-4)
+
+
+def test_peak_without_overshoot_is_the_final_value():
+    result = measure(*ramp_run(), "ramp")
+    print(f"plain ramp peak: {result.peak:.5f} V, end {result.vref_end:.5f} V")
+    assert result.peak == pytest.approx(result.vref_end, abs=1e-9)
+
+
 def test_cli_reports_settle_ms(tmp_path):
     write_dat(tmp_path / "settle.dat", ramp_run())
     run = run_cli(tmp_path, "ramp")
     assert run.returncode == 0
     assert figures(run.stdout)["settle_ms"] == pytest.approx(0.2 * math.log(100) - 0.0001, rel=1e-3)
+    assert figures(run.stdout)["vref_peak_v"] == pytest.approx(0.6012 * (1 - math.exp(-3.9 / 0.2)), rel=1e-4)
 
 
 def test_cli_reads_signoff_dir(tmp_path):

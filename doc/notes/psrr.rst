@@ -1,6 +1,6 @@
 Supply rejection at 1 kHz
 =========================
 
-psrr reads 6.8 to 10.7 dB at 1 kHz over the corners, against a stretch goal of 40 dB, while line regulation is under 0.1 mV for 350 mV (about 72 dB at DC). The Miller capacitor runs from o1 to pbias, and pbias follows VDD through its diode PMOS. Above a few hundred hertz the capacitor drags o1 with the supply, so M6 and the output mirror see the ripple directly and the loop, with its 10 kHz crossover, removes only part of it.
+The first compensation put a Miller capacitor from o1 to pbias, and pbias follows VDD through its diode PMOS. Above a few hundred hertz the capacitor dragged o1 with the supply, so M6 and the output mirror saw the ripple directly. psrr read 6.8 to 10.7 dB at 1 kHz over the corners, against the stretch goal of 40 dB.
 
-Moving the compensation off a supply-referred node (for example cascode compensation into the first stage's mirror) would cure it, but it changes the core loop, which then needs its margin and start-up checked again. The row is a stretch goal and gates nothing.
+With the capacitor moved to ground at o1 (design note "VREF overshoot at power-up"), pbias tracks VDD and the remaining path is the drain conductance of M6 and of the output mirror, about 46 nS into VBG at ss_cold, against the loop gain of about 19 dB at 1 kHz. psrr now reads 41.5 dB at ss_cold and 43.2 dB at tt (schematic with the extracted core). A longer M6 would gain up to about 6 dB more, at the cost of a slower second stage. The row is a stretch goal and gates nothing.
