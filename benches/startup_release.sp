@@ -1,35 +1,56 @@
-startup_release: start-up swept against VBG at both supply limits
-.param vsupply=1.6
-vsup vdd 0 {vsupply}
-vbg vbg 0 0
+startup_release: start-up swept against VBG at both supply limits, and the core's branch current
 
-* pbias diode of the op-amp, 4 units, the start-up's real load
-xd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xd2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xd3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xd4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-vinj pbias injected 0
-xstart vdd vbg injected 0 0 bg_startup
+* open core, for the branch current where VA = VB
+vtop top 0 1.2
+xres top ra b c 0 bg_res
+vbranch ra a 0
+xpnp a c 0 0 bg_pnp_array
+
+* start-up alone on the op-amp's pbias diode, 4 units, its real load
+.param vsupply=1.6
+vsweep vdds 0 {vsupply}
+vbgs vbgs 0 0
+xd1 pbs pbs vdds vdds sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xd2 pbs pbs vdds vdds sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xd3 pbs pbs vdds vdds sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xd4 pbs pbs vdds vdds sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+vinj pbs injected 0
+xstart vdds vbgs injected 0 0 bg_startup
 
 .control
+
+* branch current of the core at its working point
+dc vtop 1.1 1.35 0.002
+meas dc branch find i(vbranch) when v(a)=v(b)
+let branch_value = branch * 1e9
+set branch_na = "$&branch_value"
+echo "branch_na = $branch_na"
+set core_ok = 0
+if branch_value > 10
+  set core_ok = 1
+end
+
 set low_v = 10
 set high_v = -10
 set inject_na = 1e9
+set ratio_min = 1e9
+set ratio_max = -1e9
 foreach supply 1.6 1.95
   alterparam vsupply = $supply
   reset
-  dc vbg 0 1.3 0.005
+  dc vbgs 0 1.3 0.005
 
   * current the output mirror would push into VBG, four times the injector's
   let into_vbg = 4 * i(vinj)
   let start_na = into_vbg[0] * 1e9
+  let ratio = start_na / $branch_na
 
   * release where the push has fallen to a tenth of its start
   let release_v = 0
   let index = length(into_vbg) - 1
   while index > 0
     if into_vbg[index] < into_vbg[0] / 10
-      let release_v = v(vbg)[index]
+      let release_v = v(vbgs)[index]
     end
     let index = index - 1
   end
@@ -37,7 +58,7 @@ foreach supply 1.6 1.95
     echo "startup_release: no push at VBG 0, the start-up never fires"
     let release_v = 0
   end
-  echo "startup_release: $supply V, $&start_na nA into VBG at VBG 0, released at $&release_v V"
+  echo "startup_release: $supply V, $&start_na nA into VBG at VBG 0 ($&ratio branch currents), released at $&release_v V"
   if release_v < $low_v
     set low_v = "$&release_v"
   end
@@ -47,9 +68,22 @@ foreach supply 1.6 1.95
   if start_na < $inject_na
     set inject_na = "$&start_na"
   end
+  if ratio < $ratio_min
+    set ratio_min = "$&ratio"
+  end
+  if ratio > $ratio_max
+    set ratio_max = "$&ratio"
+  end
+end
+if $core_ok = 0
+  echo "startup_release: the open core gives no working point, the branch current is not read"
+  set ratio_min = 0
+  set ratio_max = 1e9
 end
 echo "release_low_v = $low_v"
 echo "release_high_v = $high_v"
 echo "inject_na = $inject_na"
+echo "ratio_min = $ratio_min"
+echo "ratio_max = $ratio_max"
 .endc
 .end

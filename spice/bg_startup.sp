@@ -14,13 +14,20 @@ xmk2 kl kl vss vsub sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps
 xmap arm det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xman arm det vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sense driver, L=30 stack limits the armed current to 0.1 to 0.4 uA
-xmsp1 sp arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsp2 sense arm sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sense current, (VDD - VGS) across six R1 units
+* The resistor matches R1, so the injected current follows the branch current
+* over the resistor corners and the temperature and moves only with VDD - VGS.
+xmsw sp arm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrs1 sp ns1 vsub sky130_fd_pr__res_high_po w=0.35 l=97
+xrs2 ns1 ns2 vsub sky130_fd_pr__res_high_po w=0.35 l=97
+xrs3 ns2 ns3 vsub sky130_fd_pr__res_high_po w=0.35 l=97
+xrs4 ns3 ns4 vsub sky130_fd_pr__res_high_po w=0.35 l=97
+xrs5 ns4 ns5 vsub sky130_fd_pr__res_high_po w=0.35 l=97
+xrs6 ns5 sense vsub sky130_fd_pr__res_high_po w=0.35 l=97
 xmsn sense arm vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* injector, 1:4 from the sense diode, output mirror gives 2 to 6 branch currents
-xmsd sense sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* injector, 1:33 from the sense diode, at least 2 branch currents through the output mirror
+xmsd sense sense vss vsub sky130_fd_pr__nfet_01v8 w=33 l=1 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xmi pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bg_startup
