@@ -1,4 +1,4 @@
-"""Trimmed accuracy bench: trim at 27 C and 1.8 V, then read nine points."""
+"""Trimmed accuracy bench: trim at 27 C and 1.8 V, then read every 10 C at three supplies."""
 
 import os
 import sys
@@ -10,9 +10,11 @@ from bandgap.trim import TESTER_MAX_LOAD_A, TrimError, trim
 ROOT = Path(__file__).resolve().parent.parent
 TARGET = 0.600
 TRIM_POINT = (27, 1.8)
-TEMPERATURES = (0, 27, 70)
+TEMPERATURES = tuple(range(0, 71, 10))
 SUPPLIES = (1.6, 1.8, 1.95)
 FAILED_MV = 1000.0
+FOLLOW_MAX = 0.02
+OP_TRIES = 4
 
 BENCH = """
 * supply through 10 Ohm
@@ -47,7 +49,7 @@ def write_deck(folder):
     levels = "\n".join(f".include {ROOT / name}" for name in (
         "spice/bg_opamp.sp", "spice/bg_core.sp", "spice/bandgap.sp", "benches/loads.sp"))
     deck = Path(folder) / "trimmed.sp"
-    deck.write_text(f"trimmed: trim search and nine points\n{header}\n{cells}\n{levels}\n{BENCH}\n.end\n")
+    deck.write_text(f"trimmed: trim search and the temperature and supply grid\n{header}\n{cells}\n{levels}\n{BENCH}\n.end\n")
     return deck
 
 
@@ -69,12 +71,23 @@ class Part:
             self.session.command(f"alter vt{bit} dc={level}")
 
     def read(self):
-        self.session.operating_point()
+        # An operating point must be an equilibrium. Where Newton fails, ngspice falls back
+        # to a transient operating point that can stop before the nA-biased core has settled,
+        # which shows as a buffer that does not follow its tap; such a point is solved again
+        # from where it stopped, OP_TRIES times in all.
+        for _ in range(OP_TRIES):
+            self.session.operating_point()
+            vref = self.session.value("v(vref)")
+            follow = vref - self.session.value("v(xbg.vtap)")
+            if abs(follow) < FOLLOW_MAX:
+                break
+        else:
+            raise TrimError(f"equilibrium check failed: VREF is {follow * 1000:+.1f} mV off the tap")
         drop = self.session.value("v(xbg.vbg)-v(xbg.xcore.a)")
         sense = self.session.value("v(xbg.xstart.sense)")
         if not (drop > 0.45 and sense < 0.1):
             raise TrimError(f"core check failed: drop {drop:.3f} V, sense {sense:.3f} V")
-        return self.session.value("v(vref)")
+        return vref
 
 
 def run(folder):
@@ -95,7 +108,7 @@ def run(folder):
         result = trim(measure, target=TARGET)
         print(f"trimmed: chose code {result.code}", flush=True)
 
-        # read the nine points with the application load only
+        # read the grid with the application load only
         session.command("alter itester dc=0")
         part.set(temperature, supply, result.code)
         shift = (part.read() - result.volts) * 1000

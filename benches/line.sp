@@ -23,9 +23,13 @@ let sense_max_v = vecmax(sense)
 echo "drop_min_v = $&drop_min_v"
 echo "sense_max_v = $&sense_max_v"
 
+* a buffer that does not follow its tap marks a point that is not an equilibrium
+let follow_max_v = vecmax(abs(v(vref) - v(xbg.vtap)))
+echo "follow_max_v = $&follow_max_v"
+
 * widest output change, the supply steps by 10 mV
 let line = (vecmax(v(vref)) - vecmin(v(vref))) * 1000
-if drop_min_v > 0.45 & sense_max_v < 0.1
+if drop_min_v > 0.45 & sense_max_v < 0.1 & follow_max_v < 0.02
   let line_mv = line
 else
   echo "line: core check failed somewhere in the sweep"

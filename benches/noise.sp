@@ -11,14 +11,15 @@ rsup sup vdd 10
 xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref bandgap
 xload vref 0 bench_load
 
+.include benches/op_settled.sp
+
 .control
-op
 let drop = v(xbg.vbg) - v(xbg.xcore.a)
 let sense = v(xbg.xstart.sense)
 echo "drop_v = $&drop"
 echo "sense_v = $&sense"
 set core_ok = 0
-if drop > 0.45 & sense < 0.1
+if drop > 0.45 & sense < 0.1 & const.op_follow < 0.02
   set core_ok = 1
 end
 

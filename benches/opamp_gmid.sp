@@ -25,8 +25,9 @@ vo1 fhold fo1 0
 vfss fss 0 0
 xfix finp finn ftail fo1 fss 0 bg_inpair
 
+.include benches/op_settled.sp
+
 .control
-op
 let drop = v(xbg.vbg) - v(xbg.xcore.a)
 let sense = v(xbg.xstart.sense)
 echo "drop_v = $&drop"
@@ -73,7 +74,7 @@ alter vcm dc = level
 set tail_a = "$&tail"
 set own_min = "$&gmid_min"
 set core_ok = 0
-if drop > 0.45 & sense < 0.1
+if drop > 0.45 & sense < 0.1 & const.op_follow < 0.02
   set core_ok = 1
 end
 

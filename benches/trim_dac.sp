@@ -1,20 +1,25 @@
-trim_dac: all 64 codes as operating points
+trim_dac: all 64 codes in one DC sweep
 .include spice/bg_opamp.sp
 .include spice/bg_core.sp
 .include spice/bandgap.sp
 .include benches/loads.sp
 
+* Newton stops within reltol of each node's value, 1.2 mV at VBG by default,
+* coarser than the step that this bench reads, and it then takes more iterations
+.option reltol=1e-6 itl2=500
+
 .param vsupply={vdd}
 vsup sup 0 {vsupply}
 rsup sup vdd 10
 
-* code pins at the rails through 1 kOhm, set from the control loop
-vt0 ts0 0 0
-vt1 ts1 0 0
-vt2 ts2 0 0
-vt3 ts3 0 0
-vt4 ts4 0 0
-vt5 ts5 0 0
+* code pins at the rails through 1 kOhm, each bit decoded from the swept code
+vcode code 0 0
+bt0 ts0 0 v = {vsupply} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+bt1 ts1 0 v = {vsupply} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bt2 ts2 0 v = {vsupply} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bt3 ts3 0 v = {vsupply} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bt4 ts4 0 v = {vsupply} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bt5 ts5 0 v = {vsupply} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
 rt0 ts0 t0 1k
 rt1 ts1 t1 1k
 rt2 ts2 t2 1k
@@ -25,49 +30,20 @@ rt5 ts5 t5 1k
 xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref bandgap
 xload vref 0 bench_load
 
-.control
-op
-let supply = v(sup)
-set vhigh = "$&supply"
-setplot const
-let vout = vector(64)
-let drop_min_v = 10
-let sense_max_v = -10
+.include benches/op_settled.sp
 
-* step through the codes
-let code = 0
-while code < 64
-  let rest = code
-  let b0 = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let b1 = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let b2 = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let b3 = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let b4 = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let b5 = rest - 2 * floor(rest / 2)
-  alter vt0 dc = b0 * $vhigh
-  alter vt1 dc = b1 * $vhigh
-  alter vt2 dc = b2 * $vhigh
-  alter vt3 dc = b3 * $vhigh
-  alter vt4 dc = b4 * $vhigh
-  alter vt5 dc = b5 * $vhigh
-  op
-  let const.vout[code] = v(vref)
-  let drop = v(xbg.vbg) - v(xbg.xcore.a)
-  let sense = v(xbg.xstart.sense)
-  if drop < const.drop_min_v
-    let const.drop_min_v = drop
-  end
-  if sense > const.sense_max_v
-    let const.sense_max_v = sense
-  end
-  let code = code + 1
-end
-setplot const
+.control
+* Step the code from that point, each code solved from the one before as the part
+* steps through them on the tester. Solved afresh, the extracted core can land on
+* either of two points 0.35 mV apart at VBG (design note "Operating points that are not equilibria").
+dc vcode 0 63 1
+let vout = v(vref)
+let drop_min_v = vecmin(v(xbg.vbg) - v(xbg.xcore.a))
+let sense_max_v = vecmax(v(xbg.xstart.sense))
+let follow_max_v = vecmax(abs(v(vref) - v(xbg.vtap)))
+echo "drop_min_v = $&drop_min_v"
+echo "sense_max_v = $&sense_max_v"
+echo "follow_max_v = $&follow_max_v"
 
 * steps and range in mV at the output
 let steps = vector(63)
@@ -76,9 +52,7 @@ while index < 63
   let steps[index] = (vout[index + 1] - vout[index]) * 1000
   let index = index + 1
 end
-echo "drop_min_v = $&drop_min_v"
-echo "sense_max_v = $&sense_max_v"
-if drop_min_v > 0.45 & sense_max_v < 0.1
+if drop_min_v > 0.45 & sense_max_v < 0.1 & follow_max_v < 0.02
   let step_min_mv = vecmin(steps)
   let step_max_mv = vecmax(steps)
   let range_down_mv = (vout[32] - vout[0]) * 1000

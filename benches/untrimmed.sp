@@ -12,15 +12,15 @@ rsup sup vdd 10
 xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref bandgap
 xload vref 0 bench_load
 
-.control
-op
+.include benches/op_settled.sp
 
+.control
 * read the output only from a running core
 let drop = v(xbg.vbg) - v(xbg.xcore.a)
 let sense = v(xbg.xstart.sense)
 echo "drop_v = $&drop"
 echo "sense_v = $&sense"
-if drop > 0.45 & sense < 0.1
+if drop > 0.45 & sense < 0.1 & const.op_follow < 0.02
   let vref_v = v(vref)
 else
   echo "untrimmed: core check failed, the output is not read"
