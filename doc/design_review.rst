@@ -39,12 +39,12 @@ First review
      - Settling judged against VREF's own end value passes a parked or dead reference.
      - medium
      - The ramp target must lie in the function_corners window, the dip target is VREF before the dip, and the core check (drop across R2a above 0.45 V, sense below 0.1 V) must pass, or the run length is printed.
-     - tests/test_settle.py covers a known answer, an end 20 mV off its window, a failed core check and missing or garbled files. The run with a start-up that never re-arms passes, because the core starts without the start-up in the kit's models (design note "Core starts without its start-up in the models").
+     - tests/test_settle.py covers a known answer, an end 20 mV off its window, a failed core check and missing or garbled files. With the first compensation the run with a start-up that never re-arms passed, because the core then started without the start-up in the kit's models (design note "Core starts without its start-up in the models"). With the compensation grounded at o1 it reads 4 ms, the length of the run, at every corner (faults run of the main configuration).
    * - 6
      - A fault where the kill never releases cannot fail startup_10us.
      - medium
      - The kill gate is wired to VDD in tests/faults/startup_kill_on_vdd.patch.
-     - The patch does not fail startup_10us, because the core starts without the start-up in the kit's models. It is listed as a miss in signoff/pending. A second entry with the same patch fails startup_inject at every corner.
+     - With the first compensation the patch did not fail startup_10us, because the core started without the start-up, and it was a listed miss. With the compensation grounded at o1 it fails startup_10us at every corner (4 ms, the run's length), and a second entry with the same patch fails startup_ratio_low at every corner (faults run of the main configuration).
    * - 7
      - A register reset value of 33 cannot fail logic_reset.
      - medium
@@ -98,6 +98,86 @@ Second review
      - high
      - The register needs a reset that does not depend on VREF, asserted whenever VDD falls below retention, and a code reload that lets VREF settle within 2 ms.
      - Not built yet: the rule stands with the trim register in signoff/pending.
+
+Review of the built circuit
+---------------------------
+
+The first transistor-level circuit was read as a circuit, from its netlists, figures and waveforms. Results below come from the schematic with the drawn core extracted (bg_pnp_array, bg_res and bg_inpair), at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 1
+     - The Miller capacitor from o1 to pbias drags o1 with the supply, because pbias follows VDD through its diode. PSRR at 1 kHz is 6.8 to 10.7 dB, and VREF peaks at 0.93 V after a 10 us ramp, 0.74 V during a 1 ms ramp and 0.85 V on recovery from a dip.
+     - high
+     - About 5 pF from o1 to ground (two MIM units of 35 by 35 um). pbias then carries only gate capacitance to VDD and follows the supply.
+     - psrr: 43.2, 41.5 and 44.5 dB at tt, ss_cold and ff_hot. vref_peak_fast, vref_peak_slow, vref_peak_dip and vref_peak_offset hold the highest VREF at 0.630 V at every corner: 0.617 V at most (supply_dip at ff_hot). core_loop: 61.5, 62.7 and 60.9 degrees. Settling within 1.41 ms at every corner.
+   * - 2
+     - Cascode compensation in its usual connection, from VBG into a cascode in the o1 branch, is positive feedback, because o1 to VBG does not invert.
+     - medium
+     - Not used. The capacitor at o1 is grounded.
+     - core_loop at every corner (finding 1).
+   * - 3
+     - The trimmed testbench reads 0, 27 and 70 C only, while the vertex of the residual curvature moves from about 10 C at ff to 40 C at ss.
+     - medium
+     - bandgap/trimmed.py reads every 10 C from 0 to 70 C at 1.6, 1.8 and 1.95 V.
+     - trimmed over 30 samples at every corner. The results are in the README table.
+   * - 4
+     - The start-up row holds only 100 nA or more, while the injection must be two to three times the branch current. The first start-up gave 2.34 to 5.79 times.
+     - medium
+     - Rows on the ratio of injected current to branch current at both supply limits. The sense current is now VDD less one VGS across six R1 units.
+     - startup_ratio_low: at least 2.03 (ss_cold), met. startup_ratio_high: 3.58 at ff_hot and 1.95 V, missed after three designs (design note "Start-up injection outside two to three branch currents"), listed in signoff/pending.
+   * - 5
+     - The first lines of the start-up fault patch claim that startup_10us fails, which the runs do not show.
+     - low
+     - The patch header names the rows that catch it, startup_ratio_low and startup_10us.
+     - Both fault entries: startup_ratio_low reads 0.00006 to 0.00009 and startup_10us 4 ms at every corner with the patch (faults run of the main configuration).
+   * - 6
+     - The noise figure of 1.09 mVpp against 30 uVpp has no numeric bound.
+     - low
+     - Bound worked out from the PNP flicker coefficients (design note "Output noise far above the stretch goal").
+     - noise at every corner, printed as a missed stretch row.
+   * - 7
+     - opamp_gmid reads the input pair by device name, which extraction renumbers.
+     - medium
+     - The bench biases a second, drawn bg_inpair at the running op-amp's tail current and input level and reads gm from swept sources.
+     - opamp_weak_inversion: at least 21.4 per volt at every corner, with the pair at 24.1 to 27.5 and the mirror at 22.3 to 28.0.
+
+Review of the compensation change
+---------------------------------
+
+The move of the compensation capacitor was read before simulation by a separate reader, who got only the requirements, the plan and the proposed netlist, and who checked it by hand and against single-device sweeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 1
+     - With 8 pF at o1, a 1 ms ramp at ss_cold with 3 mV of offset against the start leaves o1 charging from about 5 nA of steered tail current once the tail has headroom near 1.45 V. Settling was estimated at 1.82 ms, or 2.05 ms with 20% less current.
+     - medium
+     - 5 pF instead of 8 pF.
+     - powerup_offset at ss_cold: 1.41 ms. core_loop stays above 60 degrees at every corner.
+   * - 2
+     - PSRR at ss_cold was estimated at 41.1 dB with 8 pF, only just above the stretch goal, because M6's drain conductance puts the ripple into VBG through the output mirror.
+     - low
+     - 5 pF raises the loop gain at 1 kHz. A longer M6 would gain up to about 6 dB and was not needed.
+     - psrr at ss_cold: 41.5 dB. The mismatch set at ss_cold was not run.
+   * - 3
+     - A bench loading the plain ss and ff corners would simulate nominal resistors and capacitors, so ss_cold with high passives would be 0.2 ms optimistic.
+     - low
+     - None needed. signoff loads the resistor and capacitor sets that each corner names.
+     - res_ratio on the extracted bg_res reads R1 as 584.8, 635.9 and 528.3 kOhm at tt, ss_cold and ff_hot.
 
 Open question of the plan
 -------------------------
