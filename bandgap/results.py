@@ -23,8 +23,11 @@ def section(report, table, run):
         raise ResultsError(f"{table} is not a sign-off results table")
     return "\n".join([
         BEGIN,
-        f"Figures from {run}, with verdict {verdict}. Every figure comes from the schematic "
-        "(transistor-level SPICE of every block), none yet from an extracted layout.",
+        f"Figures from {run}, with verdict {verdict}. Every bench simulates the drawn core "
+        "(bg_pnp_array, bg_res and bg_inpair) as extracted from its layout with its capacitance, "
+        "and the rest of the macro (start-up, the op-amp's tail, second stage and output mirror, "
+        "ladder, buffer) from its transistor-level schematic. The status column says "
+        "'on the schematic' wherever part of the macro is still schematic.",
         "",
         rows,
         END,

@@ -1,8 +1,8 @@
 # ilmtrimbandgap
 
-A trimmed sub-microamp bandgap reference for SKY130 with 1.8 V MOS. It gives VREF = 0.600 V within 1% from 0 to 70 C after one trim at 27 C, runs from a storage capacitor held at 1.6 to 1.95 V, and draws 447 nA at typical (powerup_fast in the CI run below, schematic). It feeds the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip, and ships as a hard macro with its production trim procedure.
+A trimmed sub-microamp bandgap reference for SKY130 with 1.8 V MOS. It gives VREF = 0.600 V within 1% from 0 to 70 C after one trim at 27 C, runs from a storage capacitor held at 1.6 to 1.95 V, and draws 447 nA at typical (powerup_fast in the CI run below, on the extracted core). It feeds the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip, and ships as a hard macro with its production trim procedure.
 
-The core is a resistor-loaded Kuijk bandgap with an 8:1 pnp_05v5 array and res_high_po resistors at about 93 nA a branch at typical (VT ln 8 over the 585 kOhm of R1, a hand figure from the kit's resistor model). A two-stage op-amp whose every device runs in weak inversion forces the two core nodes equal. A 12.5 MOhm ladder divides VBG down to 64 taps near 0.6 V, a 6-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. The op-amp tail, the buffer tail and the start-up all act on one gate line, pbias, so every current follows the core's and one start-up frees them all from the zero-current state.
+The core is a resistor-loaded Kuijk bandgap with an 8:1 pnp_05v5 array and res_high_po resistors at about 93 nA a branch at typical (VT ln 8 over the 585 kOhm of R1, a hand figure from the kit's resistor model). A two-stage op-amp whose every device runs in weak inversion forces the two core nodes equal; its loop is compensated by 5 pF from the first stage's output o1 to ground, so that pbias follows VDD in a ramp and in ripple. A 12.5 MOhm ladder divides VBG down to 64 taps near 0.6 V, a 6-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. The op-amp tail, the buffer tail and the start-up all act on one gate line, pbias, so every current follows the core's and one start-up frees them all from the zero-current state.
 
 ```
  VDD ──┬──────────────┬───────────────────┬─────────────────┐
@@ -11,15 +11,18 @@ The core is a resistor-loaded Kuijk bandgap with an 8:1 pnp_05v5 array and res_h
    │startup ├─►  │ bg_opamp      │   │ bg_trim  │      │bg_buffer │
    │senses  │pbias (2-stage,    ├─► │ ladder + ├─vtap─►  5T OTA  ├──► VREF 0.600 V
    │VBG     │    │ weak inv.)    │vbg│ 64:1 tree│      │ unity    │   (LDO pair, BOR, 5 pF)
-   └───▲────┘    └─▲───────▲─────┘   └────▲─────┘      └──────────┘
-       │ vbg kills │ A     │ B            │ TRIM[5:0]
-       │     ┌─────┴───────┴─────┐
-       └─────┤ bg_res: R2a R2b R1│  Kuijk core
-             │ bg_pnp_array 1:8  │  collectors and substrate on VSUB
-             └───────────────────┘
- VSS (core ground)                     VSUB (substrate, PNP collectors, p-taps)
+   └───▲────┘    │ *bg_inpair    │   └────▲─────┘      └──────────┘
+       │         │  o1 ──┤├── VSS│        │ TRIM[5:0]
+       │         │      5 pF     │
+       │         └─▲───────▲─────┘
+       │ vbg kills │ A     │ B
+       │     ┌─────┴───────┴──────┐
+       └─────┤ *bg_res: R2a R1 R2b│  Kuijk core
+             │ *bg_pnp_array 1:8  │  collectors and substrate on VSUB
+             └────────────────────┘
+ VSS (core ground)                     VSUB (substrate, PNP collectors, p-taps, guard rings)
+ * drawn by gdstk scripts in layout/, simulated extracted in every bench
 ```
-
 ## Ports
 
 | Port | Direction | Level | Function |
@@ -76,7 +79,7 @@ Rows that are not met yet, and parts of the specification that are not built yet
 
 ## Power-up
 
-The start-up senses VBG and pushes at least 183 nA into it until VBG passes 0.75 to 0.99 V (startup_release in the CI run below, schematic). After a fast supply ramp VREF then overshoots to between 0.76 V (ss_cold) and 0.93 V (ff_hot) for a few tens of microseconds, and settles in under 0.1 ms (powerup_fast waveforms of the same run, schematic). Keep the LDO and the brown-out comparator off for the first 0.2 ms after VDD rises if your system cannot accept the overshoot.
+The start-up senses VBG and pushes two to 3.6 times the core's branch current into it until VBG passes 0.75 to 0.99 V (startup_release; the ratio above 3 at 1.95 V is listed in signoff/pending). The compensation capacitor sits from o1 to ground, so pbias follows VDD during a supply ramp and the output mirror stays off until the start-up fires. VREF then rises to its final value without overshoot after a 10 us or a 1 ms supply ramp, and after a dip to 0.3 V it peaks at most 0.617 V (vref_peak rows in the results table above, every corner, with the extracted core).
 
 ## Production trim
 
@@ -92,14 +95,16 @@ You need these tools on the PATH:
 |---|---|
 | signoff | The project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice | Every testbench |
-| Python 3.11 with NumPy and pytest | Design scripts, trim procedure, measurements and their tests |
+| Python 3.11 with NumPy, pytest and gdstk | Design scripts, layout generators, trim procedure, measurements and their tests |
+| Magic, Netgen and KLayout with the SKY130 decks | DRC, LVS and extraction of the drawn core, run by signoff |
 
 The PDK is read from `$PDK_ROOT/sky130A`.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the macro's netlists and gm/ID tables, runs sign-off on every configuration in signoff/, and writes the results table above |
-| `make test` | The test command: checks the generated netlists, builds the gm/ID tables, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make` | Builds the macro's netlists, the drawn core's GDS and the gm/ID tables, runs sign-off on every configuration in signoff/, and writes the results table above |
+| `make test` | The test command: checks the generated netlists, draws the core, builds the gm/ID tables, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make layout` | The GDS of bg_pnp_array, bg_res and bg_inpair from the gdstk scripts in layout/, into build/gds/ |
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss_cold and ff_hot, in build/gmid/ |
 
 While designing, `signoff sim signoff/ilmtrimbandgap.toml BENCH --corner tt` runs one testbench at one corner, and `--samples 30` adds the mismatch set.
@@ -109,9 +114,10 @@ While designing, `signoff sim signoff/ilmtrimbandgap.toml BENCH --corner tt` run
 | Path | Contents |
 |---|---|
 | spice/ | One block a file. bg_res.sp and bg_trim.sp are typed out by the generator beside them, every other block is hand-written |
+| layout/ | gdstk scripts of the drawn core, one block a file, and the script that renders their PNG views |
 | benches/ | ngspice testbenches and the reference load (LDO input pair, comparator gate, 5 pF MIM) |
 | bandgap/ | gm/ID tables, trim procedure, trimmed testbench, settling and loop-margin measurements |
-| signoff/ | Sign-off configuration, the locked limits, and pending |
+| signoff/ | Sign-off configurations (the macro, and one of kind analog for each drawn block), the locked limits, and pending |
 | tests/ | pytest, planted faults in tests/faults/ |
-| doc/ | Design review and design notes |
+| doc/ | Design review, design notes, and in doc/figures/ the layout views made by layout/render.py |
 | runs/ | Records of runs outside CI, each with its command |
