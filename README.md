@@ -38,41 +38,46 @@ VSS and VSUB must be joined outside the macro only.
 ## Results
 
 <!-- results begin: written by python3 -m bandgap.results, do not edit by hand -->
-Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit eee348e (8 cores, 2026-12-25), with verdict OPEN. Every figure comes from the schematic (transistor-level SPICE of every block), none yet from an extracted layout.
+Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit 7612f54 (8 cores, 2026-12-25), with verdict OPEN. Every bench simulates the drawn core (bg_pnp_array, bg_res and bg_inpair) as extracted from its layout with its capacitance, and the rest of the macro (start-up, the op-amp's tail, second stage and output mirror, ladder, buffer) from its transistor-level schematic. The status column says 'on the schematic' wherever part of the macro is still schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Starts and regulates at mid code after a 10 us supply ramp, typical | at least 0.57, at most 0.63 | 0.59912 | V | tt | 0.59912 | 0.59912 | met on the schematic |
-| Starts and regulates at mid code, inside the trim range, every corner | at least 0.556, at most 0.644 | 0.59721 | V | ff_hot | 0.59721 | 0.6001 | met on the schematic |
-| Supply current at typical, 1.8 V, 27 C, with the extracted core | at most 700 | 446.55 | nA | tt | 446.55 | 446.55 | met on the schematic |
-| Untrimmed output at mid code over the mismatch set, typical | at least 0.57, at most 0.63 | 0.58248 | V | tt sample 15 | 0.58248 | 0.61268 | met on the schematic |
-| Error after the 27 C trim, over 0 to 70 C and 1.6 to 1.95 V, every corner and the mismatch set | at most 6 | 2.1159 | mV | ff_hot sample 6 | 0.3323 | 2.1159 | met on the schematic |
-| Smallest trim step over all 63 code steps | at least 1.4 | 1.5858 | mV | ff_hot | 1.5858 | 1.5932 | met on the schematic |
-| Largest trim step over all 63 code steps | at most 1.8 | 1.5997 | mV | ss_cold | 1.5916 | 1.5997 | met on the schematic |
-| Trim range below mid code (code 32 to code 0) | at least 44 | 50.767 | mV | ff_hot | 50.767 | 51.007 | met on the schematic |
-| Trim range above mid code (code 32 to code 63) | at least 44 | 49.216 | mV | ff_hot | 49.216 | 49.448 | met on the schematic |
-| Output change over a 1.6 to 1.95 V supply sweep | at most 2 | 0.11101 | mV | ss_cold | 0.10469 | 0.11101 | met on the schematic |
-| Settling to 1% after a 10 us supply ramp, from the ramp's start | at most 2 | 0.085394 | ms | ss_cold | 0.050728 | 0.085394 | met on the schematic |
-| Settling to 1% after a 1 ms supply ramp, from the ramp's start | at most 2 | 1.032 | ms | ss_cold | 1.0131 | 1.032 | met on the schematic |
-| Settling to 1% after a dip from 1.8 V to 0.3 V and back, from the start of the recovery | at most 2 | 0.068753 | ms | ss_cold | 0.047609 | 0.068753 | met on the schematic |
-| Phase margin of the core loop | at least 45 | 63.48 | deg | ff_hot | 63.48 | 67.3 | met on the schematic |
-| Phase margin of the buffer loop, with the LDO input pair and 5 pF | at least 45 | 85.34 | deg | ff_hot | 85.34 | 86.77 | met on the schematic |
-| Output noise, 0.1 to 10 Hz, peak to peak, estimated from .noise | at most 30 | 1092.4 | uV | tt | 1073.6 | 1092.4 | missed on the schematic (stretch) |
-| Supply rejection at 1 kHz | at least 40 | 6.8092 | dB | ss_cold | 6.8092 | 10.725 | missed on the schematic (stretch) |
+| Starts and regulates at mid code after a 10 us supply ramp, typical | at least 0.57, at most 0.63 | 0.59926 | V | tt | 0.59926 | 0.59926 | met on the schematic |
+| Starts and regulates at mid code, inside the trim range, every corner | at least 0.556, at most 0.644 | 0.5973 | V | ff_hot | 0.5973 | 0.60028 | met on the schematic |
+| Supply current at typical, 1.8 V, 27 C, with the extracted core | at most 700 | 446.73 | nA | tt | 446.73 | 446.73 | met on the schematic |
+| Untrimmed output at mid code over the mismatch set, typical | at least 0.57, at most 0.63 | 0.58352 | V | tt sample 18 | 0.58352 | 0.61037 | met on the schematic |
+| Error after the 27 C trim, over 0 to 70 C and 1.6 to 1.95 V, every corner and the mismatch set | at most 6 | 2.094 | mV | ff_hot sample 1 | 0.411 | 2.094 | met on the schematic |
+| Smallest trim step over all 63 code steps | at least 1.4 | 1.586 | mV | ff_hot | 1.586 | 1.5936 | met on the schematic |
+| Largest trim step over all 63 code steps | at most 1.8 | 1.6002 | mV | ss_cold | 1.5918 | 1.6002 | met on the schematic |
+| Trim range below mid code (code 32 to code 0) | at least 44 | 50.774 | mV | ff_hot | 50.774 | 51.023 | met on the schematic |
+| Trim range above mid code (code 32 to code 63) | at least 44 | 49.223 | mV | ff_hot | 49.223 | 49.464 | met on the schematic |
+| Output change over a 1.6 to 1.95 V supply sweep | at most 2 | 0.11594 | mV | ss_cold | 0.10885 | 0.11594 | met on the schematic |
+| Settling to 1% after a 10 us supply ramp, from the ramp's start | at most 2 | 0.57652 | ms | ss_cold | 0.23855 | 0.57652 | met on the schematic |
+| Settling to 1% after a 1 ms supply ramp, from the ramp's start | at most 2 | 1.3586 | ms | ss_cold | 0.814 | 1.3586 | met on the schematic |
+| Settling to 1% after a dip from 1.8 V to 0.3 V and back, from the start of the recovery | at most 2 | 0.045754 | ms | tt | 0.038802 | 0.045754 | met on the schematic |
+| Phase margin of the core loop | at least 45 | 60.86 | deg | ff_hot | 60.86 | 62.66 | met on the schematic |
+| Phase margin of the buffer loop, with the LDO input pair and 5 pF | at least 45 | 85.46 | deg | ff_hot | 85.46 | 86.86 | met on the schematic |
+| Output noise, 0.1 to 10 Hz, peak to peak, estimated from .noise | at most 30 | 1092.5 | uV | tt | 1073.4 | 1092.5 | missed on the schematic (stretch) |
+| Supply rejection at 1 kHz | at least 40 | 41.513 | dB | ss_cold | 41.513 | 44.481 | met on the schematic (stretch) |
 | Largest difference between the model's untrimmed output and the transistors, 0 to 70 C | at most 1.5 |  | mV |  |  |  | not measured |
 | Failures of the self-checking trim register bench | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed trim register, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed trim register, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed trim register | at most 0 |  |  |  |  |  | not measured |
-| Start-up current once the core is up, every corner | at most 10 | 1.735 | nA | ff_hot | 0.0051652 | 1.735 | met on the schematic |
-| Lowest gm/ID over every op-amp device in the running macro | at least 20 | 21.364 | 1/V | ff_hot | 21.364 | 22.607 | met on the schematic |
+| Start-up current once the core is up, every corner | at most 10 | 1.7295 | nA | ff_hot | 0.0016382 | 1.7295 | met on the schematic |
+| Lowest gm/ID over every op-amp device in the running macro | at least 20 | 21.363 | 1/V | ff_hot | 21.363 | 22.605 | met on the schematic |
 | Lowest VBG at which the start-up lets go, 1.6 and 1.95 V | at least 0.7 | 0.75 | V | ff_hot | 0.75 | 0.79 | met on the schematic |
 | Highest VBG at which the start-up lets go, 1.6 and 1.95 V | at most 1 | 0.99 | V | ss_cold | 0.93 | 0.99 | met on the schematic |
-| Current the start-up pushes into VBG from the zero state, 1.6 and 1.95 V | at least 100 | 183.06 | nA | ss_cold | 183.06 | 311.95 | met on the schematic |
-| Smallest VA - VB of the open core while the start-up lets go, VBG 0.7 to 1.0 V | at least 10 | 17.044 | mV | ff_hot | 17.044 | 17.34 | met on the schematic |
-| Settling after a 1 ms ramp with 3 mV of op-amp offset against the start | at most 2 | 1.0361 | ms | ss_cold | 1.0153 | 1.0361 | met on the schematic |
-| VREF moved by the largest DC load of the production measuring path, 0.1 nA, at the trim point | at most 0.3 | 0.1812 | mV | ss_cold sample 8 | 0.1329 | 0.1812 | met on the schematic |
+| Current the start-up pushes into VBG from the zero state over the branch current, least of 1.6 and 1.95 V | at least 2 | 2.0318 |  | ss_cold | 2.0318 | 2.6117 | met on the schematic |
+| Current the start-up pushes into VBG from the zero state over the branch current, greatest of 1.6 and 1.95 V | at most 3 | 3.5822 |  | ff_hot | 2.8637 | 3.5822 | missed on the schematic |
+| Smallest VA - VB of the open core while the start-up lets go, VBG 0.7 to 1.0 V | at least 10 | 17.044 | mV | ff_hot | 17.044 | 17.34 | met |
+| Settling after a 1 ms ramp with 3 mV of op-amp offset against the start | at most 2 | 1.4088 | ms | ss_cold | 0.82922 | 1.4088 | met on the schematic |
+| Highest VREF during and after a 10 us supply ramp | at most 0.63 | 0.60028 | V | ss_cold | 0.59772 | 0.60028 | met on the schematic |
+| Highest VREF during and after a 1 ms supply ramp | at most 0.63 | 0.60028 | V | ss_cold | 0.59916 | 0.60028 | met on the schematic |
+| Highest VREF over a dip from 1.8 V to 0.3 V and back | at most 0.63 | 0.6171 | V | ff_hot | 0.60556 | 0.6171 | met on the schematic |
+| Highest VREF during a 1 ms ramp with 3 mV of op-amp offset against the start | at most 0.63 | 0.58094 | V | ss_cold | 0.57983 | 0.58094 | met on the schematic |
+| VREF moved by the largest DC load of the production measuring path, 0.1 nA, at the trim point | at most 0.3 | 0.1808 | mV | ss_cold sample 18 | 0.1337 | 0.1808 | met on the schematic |
 <!-- results end -->
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons. The noise and PSRR rows are stretch goals and gate nothing.
