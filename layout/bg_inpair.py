@@ -92,6 +92,21 @@ def gate_x(left, length, index):
     return x0, x0 + length
 
 
+def contact_strips(block, left, length, bottom, top, gates, source, drains, buses):
+    """Contact the diffusion strips of a row onto their buses.
+
+    Each gate's drain net comes from drains, and the strips alternate between the
+    source net and the drains, so that neighbouring fingers share their strips."""
+    strips = [source]
+    for gate in gates:
+        drain = drains.get(gate, source)
+        strips.append(drain if strips[-1] == source else source)
+    for index, net in enumerate(strips):
+        x0, x1 = strip_x(left, length, index)
+        block.contacted_strip(x0, bottom, x1, top)
+        block.via_column((x0 + x1) / 2, *buses[net])
+
+
 def tap_ring(block, x0, y0, x1, y1, implant):
     """A contacted tap ring of width TAP whose outer edge is the box given."""
     sides = [
@@ -143,14 +158,7 @@ def draw_pmos(block, left, bottom, nets):
         buses[net] = (yc - 0.5, yc + 0.5)
 
     # assign strips from the gate order and contact them
-    strips = ["tail"]
-    for gate in nets:
-        drain = {"inp": "da", "inn": "o1"}.get(gate, "tail")
-        strips.append(drain if strips[-1] == "tail" else "tail")
-    for index, net in enumerate(strips):
-        x0, x1 = strip_x(left, length, index)
-        block.contacted_strip(x0, bottom, x1, top)
-        block.via_column((x0 + x1) / 2, *buses[net])
+    contact_strips(block, left, length, bottom, top, nets, "tail", {"inp": "da", "inn": "o1"}, buses)
 
     # draw gates, inp contacted above and inn below
     pad_top = top + PAD_GAP + 0.085
@@ -215,14 +223,8 @@ def draw_nmos(block, left, bottom, rows):
             row_buses[net] = (row_bottom + h - 0.3, row_bottom + h + 0.3)
             block.rect(L.MET2, left, row_bottom + h - 0.3, right, row_bottom + h + 0.3)
         buses[row_bottom] = row_buses
-        strips = ["vss"]
-        for gate in row:
-            drain = {"m3": "da", "m4": "o1"}.get(gate, "vss")
-            strips.append(drain if strips[-1] == "vss" else "vss")
-        for index, net in enumerate(strips):
-            x0, x1 = strip_x(left, length, index)
-            block.contacted_strip(x0, row_bottom, x1, row_bottom + width)
-            block.via_column((x0 + x1) / 2, *row_buses[net])
+        contact_strips(block, left, length, row_bottom, row_bottom + width, row, "vss",
+                       {"m3": "da", "m4": "o1"}, row_buses)
 
     # join the outer vss strips across the gap
     for index in (0, count):
