@@ -84,7 +84,7 @@ Rows that are not met yet, and parts of the specification that are not built yet
 
 ## Power-up
 
-The start-up senses VBG and pushes two to 3.6 times the core's branch current into it until VBG passes 0.75 to 0.99 V (startup_release; the ratio above 3 at 1.95 V is listed in signoff/pending). The compensation capacitor sits from o1 to ground, so pbias follows VDD during a supply ramp and the output mirror stays off until the start-up fires. VREF then rises to its final value without overshoot after a 10 us or a 1 ms supply ramp, and after a dip to 0.3 V it peaks at most 0.617 V (vref_peak rows in the results table above, every corner, with the extracted core).
+The start-up senses VBG and pushes two to 3.6 times the core's branch current into it until VBG passes 0.75 to 0.99 V (startup_release in the CI run of commit 7612f54, schematic start-up with the extracted core; the ratio above 3 at 1.95 V is listed in signoff/pending). The compensation capacitor sits from o1 to ground, so pbias follows VDD during a supply ramp and the output mirror stays off until the start-up fires. VREF then rises to its final value without overshoot after a 10 us or a 1 ms supply ramp, and after a dip to 0.3 V it peaks at most 0.617 V (vref_peak rows of the same CI run in the results table above, every corner, with the extracted core).
 
 ## Production trim
 
