@@ -7,7 +7,7 @@ NETLISTS := spice/bg_res.sp spice/bg_trim.sp
 DRAWN := bg_pnp_array bg_res bg_inpair
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists layout gmid check-netlists pytest signoff pending test results clean
+.PHONY: all netlists layout gmid cosim check-netlists pytest signoff pending test results yield clean
 
 all: netlists layout gmid signoff results
 
@@ -36,10 +36,19 @@ check-netlists:
 gmid:
 	$(PYTHON) -m bandgap.gmid --out build/gmid
 
+# trim register image for d_cosim in the register benches
+COSIM := build/cosim/trim_reg_cosim.vvp
+COSIM_SOURCES := benches/trim_reg_cosim.sv tb/trim_reg_supply.sv rtl/trim_reg.sv
+$(COSIM): $(COSIM_SOURCES)
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $(COSIM_SOURCES)
+
+cosim: $(COSIM)
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout cosim
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff: $$config"; \
@@ -53,7 +62,22 @@ pending:
 results:
 	$(PYTHON) -m bandgap.results
 
-test: check-netlists layout gmid pytest signoff pending
+# trimmed yield on the model, with parameters from the model bench at each corner
+YIELD := build/yield
+SIM := build/signoff/ilmtrimbandgap.sim
+yield: layout cosim
+	@mkdir -p $(YIELD)
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(MAIN) model --corner $$corner || exit 1; \
+	  cp $(SIM).model/spec/model/$$corner/model_params.json $(YIELD)/$$corner.json || exit 1; \
+	done
+	signoff sim $(MAIN) untrimmed --corner tt --samples 30
+	cp $(SIM).untrimmed/spec/values.csv $(YIELD)/untrimmed.csv
+	$(PYTHON) -m bandgap.yield_study --samples 10000 \
+	  --params tt=$(YIELD)/tt.json --params ss_cold=$(YIELD)/ss_cold.json --params ff_hot=$(YIELD)/ff_hot.json \
+	  --transistors $(YIELD)/untrimmed.csv --report runs/yield.txt --plot doc/figures/yield.png
+
+test: check-netlists layout cosim gmid pytest signoff pending
 
 clean:
 	rm -rf build

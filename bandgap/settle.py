@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ("time", "vdd", "vref", "drop", "sense")
+REGISTER_COLUMNS = ("code", "code_loaded", "code_vref")
 MODES = ("ramp", "dip")
 
 BAND = 0.01
@@ -18,6 +19,10 @@ VREF_MIN = 0.556
 VREF_MAX = 0.644
 DROP_MIN = 0.45
 SENSE_MAX = 0.1
+
+# With the register in the loop, VREF must sit within one nominal trim step of
+# the loaded code's DC value, so that a load that never took cannot pass.
+STEP_V = 0.0016
 
 # A supply step smaller than this, or than this share of the whole swing, is
 # taken for ripple and never for the final rise.
@@ -49,15 +54,16 @@ def read_settle(path):
     if not lines:
         raise SettleError(f"{path} is empty")
     names = tuple(name.lower() for name in lines[0].split())
-    if names != COLUMNS:
-        raise SettleError(f"{path} has columns {' '.join(names)}, expected {' '.join(COLUMNS)}")
+    if names not in (COLUMNS, COLUMNS + REGISTER_COLUMNS):
+        raise SettleError(f"{path} has columns {' '.join(names)}, expected {' '.join(COLUMNS)}, "
+                          f"then {' '.join(REGISTER_COLUMNS)} with the register in the loop")
 
     # Parse the rows
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise SettleError(f"{path} line {number} has {len(fields)} fields, expected {len(COLUMNS)}")
+        if len(fields) != len(names):
+            raise SettleError(f"{path} line {number} has {len(fields)} fields, expected {len(names)}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
@@ -107,13 +113,29 @@ def window_fault(volts, what):
     return None
 
 
-def measure(time, vdd, vref, drop, sense, mode):
+def register_fault(code, loaded, code_vref, index, volts, where):
+    read = int(round(float(code[index])))
+    expected = int(round(float(loaded[index])))
+    if read != expected:
+        return f"the register reads {read} {where}, not the loaded code {expected}"
+    if not abs(volts - float(code_vref[index])) <= STEP_V:
+        return (f"VREF {where} is {(volts - float(code_vref[index])) * 1e3:+.2f} mV from the loaded code's "
+                f"DC value {float(code_vref[index]):.4f} V, more than one step")
+    return None
+
+
+def measure(time, vdd, vref, drop, sense, mode, code=None, code_loaded=None, code_vref=None):
     if mode not in MODES:
         raise SettleError(f"unknown mode {mode}, expected one of {', '.join(MODES)}")
+    register = (code, code_loaded, code_vref)
+    if any(wave is None for wave in register) and not all(wave is None for wave in register):
+        raise SettleError("the register's code, loaded code and code value come together")
+    in_loop = code is not None
 
     # Check the waveforms
-    waves = [np.asarray(wave, dtype=float) for wave in (time, vdd, vref, drop, sense)]
-    time, vdd, vref, drop, sense = waves
+    waves = [np.asarray(wave, dtype=float) for wave in (time, vdd, vref, drop, sense)
+             + (register if in_loop else ())]
+    time, vdd, vref, drop, sense = waves[:5]
     if any(wave.ndim != 1 or wave.size != time.size for wave in waves):
         raise SettleError("the waveforms must be one-dimensional and of equal length")
     if time.size < 2:
@@ -130,6 +152,9 @@ def measure(time, vdd, vref, drop, sense, mode):
 
     # Pick the target
     faults = [core_fault(drop[-1], sense[-1], "at the end of the run")]
+    if in_loop:
+        code, code_loaded, code_vref = waves[5:]
+        faults.append(register_fault(code, code_loaded, code_vref, -1, vref_end, "at the end of the run"))
     if mode == "ramp":
         target = vref_end
         faults.append(window_fault(vref_end, "VREF at the end of the run"))
@@ -142,6 +167,8 @@ def measure(time, vdd, vref, drop, sense, mode):
         target = float(vref[before])
         faults.append(core_fault(drop[before], sense[before], "before the dip"))
         faults.append(window_fault(target, "VREF before the dip"))
+        if in_loop:
+            faults.append(register_fault(code, code_loaded, code_vref, before, target, "before the dip"))
         faults.append(window_fault(vref_end, "VREF at the end of the run"))
 
     # Fail a dead or parked run on its run length
@@ -168,9 +195,9 @@ def measure(time, vdd, vref, drop, sense, mode):
     return Settling(leaves - start, None, start, target, vref_end, peak)
 
 
-def settle_time(time, vdd, vref, drop, sense, mode):
+def settle_time(time, vdd, vref, drop, sense, mode, **register):
     """Settling time in seconds and the reason for a failed run, or None."""
-    result = measure(time, vdd, vref, drop, sense, mode)
+    result = measure(time, vdd, vref, drop, sense, mode, **register)
     return result.seconds, result.reason
 
 
@@ -178,12 +205,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--mode", choices=MODES, required=True)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR") or ".")
+    parser.add_argument("--end-ms", type=float, help="read the waveforms up to this time only")
     args = parser.parse_args(argv)
 
     # Read and measure
     path = Path(args.dir) / "settle.dat"
     try:
-        result = measure(*read_settle(path), args.mode)
+        waves = read_settle(path)
+        if args.end_ms is not None:
+            kept = waves[0] <= args.end_ms * 1e-3 * (1 + 1e-9)
+            if np.count_nonzero(kept) < 2 or kept.all():
+                raise SettleError(f"{path} does not run past {args.end_ms} ms, or ends before it starts")
+            waves = tuple(wave[kept] for wave in waves)
+        result = measure(*waves[:5], args.mode, *waves[5:])
     except SettleError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1

@@ -25,6 +25,12 @@ end
 
 * integrate the output density over the band
 noise v(vref) vsup dec 20 0.1 10
+
+* output density for the datasheet, from the spectrum plot
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat noise1.onoise_spectrum
+
 setplot noise2
 let rms_v = onoise_total
 

@@ -25,6 +25,12 @@ end
 
 ac dec 20 10 100k
 meas ac gain_1k find vdb(vref) at=1k
+
+* supply gain for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat vdb(vref)
+
 if $core_ok
   let psrr_1k_db = -gain_1k
 else

@@ -38,6 +38,12 @@ xload vref 0 bench_load
 * either of two points 0.35 mV apart at VBG (design note "Operating points that are not equilibria").
 dc vcode 0 63 1
 let vout = v(vref)
+
+* transfer curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata trim_dac.dat vout
+
 let drop_min_v = vecmin(v(xbg.vbg) - v(xbg.xcore.a))
 let sense_max_v = vecmax(v(xbg.xstart.sense))
 let follow_max_v = vecmax(abs(v(vref) - v(xbg.vtap)))

@@ -279,3 +279,87 @@ def test_cli_refuses_bad_files(tmp_path, case, message):
     assert run.returncode != 0
     assert "settle_ms" not in run.stdout
     assert message in run.stderr
+
+
+def with_register(run, code, loaded=13, code_vref=0.5696, offset=0.0):
+    """A run with the register in the loop, VREF moved to the loaded code's value."""
+    time, vdd, vref, drop, sense = run
+    vref = vref * (code_vref / 0.6) + offset
+    full = np.ones_like(time)
+    return (time, vdd, vref, drop, sense), {"code": code * full if np.isscalar(code) else code,
+                                            "code_loaded": loaded * full, "code_vref": code_vref * full}
+
+
+def test_dip_with_register_known_answer():
+    run, expected = dip_run(power_up=True)
+    waves, register = with_register(run, 13)
+    seconds, reason = settle_time(*waves, "dip", **register)
+    assert reason is None
+    assert seconds == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("where", ["before", "end"])
+def test_dip_with_register_that_never_took(where):
+    run, _ = dip_run(power_up=True)
+    time = run[0]
+    code = np.where(time < 1.05e-3, 32, 13) if where == "before" else np.where(time < 1.05e-3, 13, 32)
+    waves, register = with_register(run, code)
+    seconds, reason = settle_time(*waves, "dip", **register)
+    assert seconds == pytest.approx(time[-1])
+    assert "reads 32" in reason and ("before the dip" if where == "before" else "at the end") in reason
+
+
+@pytest.mark.parametrize("offset, passes", [(1.5e-3, True), (-1.7e-3, False), (2.0e-3, False)])
+def test_register_vref_within_one_step_of_the_code_value(offset, passes):
+    run, _ = dip_run(power_up=True)
+    waves, register = with_register(run, 13, offset=offset)
+    seconds, reason = settle_time(*waves, "dip", **register)
+    assert (reason is None) == passes
+    if not passes:
+        assert "more than one step" in reason
+
+
+def test_ramp_with_register_reads_the_end_code():
+    waves, register = with_register(ramp_run(final=0.6), 13)
+    assert settle_time(*waves, "ramp", **register)[1] is None
+    register["code"] = register["code"] * 0 + 32
+    assert "reads 32" in settle_time(*waves, "ramp", **register)[1]
+
+
+def test_register_columns_come_together():
+    waves, register = with_register(ramp_run(final=0.6), 13)
+    register.pop("code_vref")
+    with pytest.raises(SettleError):
+        settle_time(*waves, "ramp", **register)
+
+
+def test_cli_reads_register_columns(tmp_path):
+    run, expected = dip_run(power_up=True)
+    waves, register = with_register(run, 13)
+    write_dat(tmp_path / "settle.dat", waves + tuple(register.values()),
+              names=("time", "vdd", "vref", "drop", "sense", "code", "code_loaded", "code_vref"))
+    result = subprocess.run([sys.executable, "-m", "bandgap.settle", "--mode", "dip", "--dir", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "failed" not in result.stdout
+    assert float(dict(FIGURE.findall(result.stdout))["settle_ms"]) == pytest.approx(expected * 1e3, rel=1e-3)
+
+
+def test_cli_reads_up_to_the_end_time(tmp_path):
+    run, expected = dip_run(power_up=True)
+    waves, register = with_register(run, 13)
+    time = waves[0]
+    later = time[-1] + np.arange(1, 101) * 1e-6
+    extended = [np.concatenate((wave, np.full(100, wave[-1]))) for wave in waves + tuple(register.values())]
+    extended[0] = np.concatenate((time, later))
+    extended[2][-100:] = 0.6
+    names = ("time", "vdd", "vref", "drop", "sense", "code", "code_loaded", "code_vref")
+    write_dat(tmp_path / "settle.dat", extended, names=names)
+    args = [sys.executable, "-m", "bandgap.settle", "--mode", "dip", "--dir", str(tmp_path)]
+    cut = subprocess.run(args + ["--end-ms", str(time[-1] * 1e3)], cwd=ROOT, capture_output=True, text=True)
+    assert cut.returncode == 0, cut.stderr
+    assert float(dict(FIGURE.findall(cut.stdout))["settle_ms"]) == pytest.approx(expected * 1e3, rel=1e-3)
+    whole = subprocess.run(args, cwd=ROOT, capture_output=True, text=True)
+    assert "failed" in whole.stdout
+    beyond = subprocess.run(args + ["--end-ms", "10"], cwd=ROOT, capture_output=True, text=True)
+    assert beyond.returncode != 0
