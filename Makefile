@@ -7,7 +7,7 @@ NETLISTS := spice/bg_res.sp spice/bg_trim.sp
 DRAWN := bg_pnp_array bg_res bg_inpair
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists layout gmid cosim check-netlists pytest signoff pending test results yield clean
+.PHONY: all netlists layout gmid cosim check-netlists pytest signoff pending test results yield datasheet clean
 
 all: netlists layout gmid signoff results
 
@@ -61,6 +61,13 @@ pending:
 
 results:
 	$(PYTHON) -m bandgap.results
+
+# datasheet curves from a sign-off run of the macro, and the layout views
+RUN ?= build/signoff/ilmtrimbandgap
+PYTHON_EXE ?= python3
+datasheet: layout
+	$(PYTHON) -m bandgap.curves --run $(RUN) --out doc/figures
+	$(PYTHON_EXE) layout/render.py build/gds doc/figures
 
 # trimmed yield on the model, with parameters from the model bench at each corner
 YIELD := build/yield

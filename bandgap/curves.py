@@ -185,16 +185,18 @@ def read_noise(folder):
 
 
 def read_transient(folder):
-    """Time in seconds, VDD and VREF in volts of one settle.dat."""
+    """Time in seconds, VDD and VREF in volts of one settle.dat, and the register's code or None."""
     path = Path(folder) / "settle.dat"
     try:
-        time, vdd, vref = read_settle(path)[:3]
+        waves = read_settle(path)
     except SettleError as error:
         raise CurveError(str(error)) from None
+    time, vdd, vref = waves[:3]
+    code = waves[5] if len(waves) > 5 else None
     if not all(np.isfinite(wave).all() for wave in (time, vdd, vref)):
         raise CurveError(f"{path} holds values that are not finite")
     increasing(path, time, "time")
-    return time, vdd, vref
+    return time, vdd, vref, code
 
 
 def read_trimmed(folder):
@@ -305,23 +307,34 @@ def draw_trim_dac(runs, out):
     return [(transfer_path, sources), (steps_path, sources)]
 
 
-def draw_transient(runs, out, bench, title):
+def draw_transient(runs, out, bench, title, fixed_supply=False):
     sources = Sources()
     curves = []
     for point in find_points(runs, bench):
         curves.append((point, *read_transient(point.folder)))
         sources.add(point, point.folder / "settle.dat", check_core(point))
 
-    figure, (top, bottom) = new_figure(2, 1, sharex=True)
-    for point, time, vdd, vref in curves:
+    # Add a panel for the register's code where the run has it
+    with_code = all(code is not None for *_, code in curves)
+    figure, axes = new_figure(3 if with_code else 2, 1, sharex=True)
+    top, bottom = axes[0], axes[1]
+    for point, time, vdd, vref, code in curves:
         colour = COLOURS.get(point.corner)
-        top.plot(time * 1e3, vdd, color=colour, linewidth=1, label=point.label)
-        bottom.plot(time * 1e3, vref, color=colour, linewidth=1, label=point.label)
+        label = point.label
+        if fixed_supply:
+            label = ", ".join(part for part in label.split(", ") if not part.endswith(" V"))
+        top.plot(time * 1e3, vdd, color=colour, linewidth=1, label=label)
+        bottom.plot(time * 1e3, vref, color=colour, linewidth=1, label=label)
+        if with_code:
+            axes[2].step(time * 1e3, code, where="post", color=colour, linewidth=1, label=label)
     top.set_ylabel("VDD (V)")
     bottom.set_ylabel("VREF (V)")
-    bottom.set_xlabel("time (ms)")
-    bottom.set_xlim(0, max(float(time[-1]) for _, time, _, _ in curves) * 1e3)
-    for axis in (top, bottom):
+    if with_code:
+        axes[2].set_ylabel("TRIM code")
+        axes[2].set_ylim(-2, 66)
+    axes[-1].set_xlabel("time (ms)")
+    axes[-1].set_xlim(0, max(float(time[-1]) for _, time, *_ in curves) * 1e3)
+    for axis in axes:
         axis.grid(alpha=0.3)
     bottom.legend(fontsize=8, loc="lower right")
     path = out / f"{bench}.png"
@@ -372,7 +385,8 @@ CURVES = {
     "trim_dac": draw_trim_dac,
     "powerup_fast": lambda runs, out: [draw_transient(runs, out, "powerup_fast", "Power-up, 10 us supply ramp")],
     "powerup_slow": lambda runs, out: [draw_transient(runs, out, "powerup_slow", "Power-up, 1 ms supply ramp")],
-    "supply_dip": lambda runs, out: [draw_transient(runs, out, "supply_dip", "Supply dip from 1.8 V to 0.3 V and back")],
+    "supply_dip": lambda runs, out: [draw_transient(runs, out, "supply_dip", "Supply dip from 1.8 V to 0.3 V and back",
+                                                    fixed_supply=True)],
     "psrr": lambda runs, out: [draw_spectrum(runs, out, "psrr", read_psrr, "PSRR (dB)",
                                              "Supply rejection at mid code")],
     "noise": lambda runs, out: [draw_spectrum(runs, out, "noise", read_noise, "output noise (uV/sqrt(Hz))",

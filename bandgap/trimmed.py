@@ -15,6 +15,7 @@ SUPPLIES = (1.6, 1.8, 1.95)
 FAILED_MV = 1000.0
 FOLLOW_MAX = 0.02
 OP_TRIES = 4
+RESIDUAL_MAX_A = 1e-15
 
 BENCH = """
 * supply through 10 Ohm
@@ -35,11 +36,14 @@ rt3 ts3 t3 1k
 rt4 ts4 t4 1k
 rt5 ts5 t5 1k
 
-xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref bandgap
+xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref por_n bandgap
 xload vref 0 bench_load
 
 * production measuring path, its largest allowed DC load
 itester vref 0 0
+
+* sentinel for a conductance that gmin stepping leaves on every node
+vprobe probe 0 1
 """
 
 
@@ -61,7 +65,17 @@ class Part:
         self.supply = None
         self.code = None
 
+        self.temperature = None
+        self.options()
+
+    def options(self):
+        # Newton stops within reltol of each node, 0.6 mV on the ladder's taps by
+        # default, so a point reached from another temperature and supply kept up
+        # to 0.8 mV of its path. 1e-6 makes every point the same from any path.
+        self.session.command("option reltol=1e-6")
+
     def set(self, temperature, supply, code):
+        self.temperature = temperature
         self.session.command(f"option temp={temperature}")
         self.supply = supply
         self.code = code
@@ -75,14 +89,24 @@ class Part:
         # to a transient operating point that can stop before the nA-biased core has settled,
         # which shows as a buffer that does not follow its tap; such a point is solved again
         # from where it stopped, OP_TRIES times in all.
+        # After true gmin stepping, ngspice can keep 1 pS from every node to ground for
+        # the points that follow, which loads the 12.5 MOhm ladder and moves VREF by up
+        # to 0.8 mV. The sentinel source sees that conductance, and the circuit is then
+        # reset and solved again.
         for _ in range(OP_TRIES):
             self.session.operating_point()
             vref = self.session.value("v(vref)")
             follow = vref - self.session.value("v(xbg.vtap)")
-            if abs(follow) < FOLLOW_MAX:
+            residual = abs(self.session.value("i(vprobe)"))
+            if abs(follow) < FOLLOW_MAX and residual < RESIDUAL_MAX_A:
                 break
+            if residual >= RESIDUAL_MAX_A:
+                self.session.command("reset")
+                self.options()
+                self.set(self.temperature, self.supply, self.code)
         else:
-            raise TrimError(f"equilibrium check failed: VREF is {follow * 1000:+.1f} mV off the tap")
+            raise TrimError(f"equilibrium check failed: VREF is {follow * 1000:+.1f} mV off the tap, "
+                            f"{residual:.3g} A in the sentinel")
         drop = self.session.value("v(xbg.vbg)-v(xbg.xcore.a)")
         sense = self.session.value("v(xbg.xstart.sense)")
         if not (drop > 0.45 and sense < 0.1):

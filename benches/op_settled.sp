@@ -4,6 +4,8 @@
 * Such a point is solved again from where it stopped, at most four times in all; the bench
 * reads const.op_follow and voids its figure when the last try is still off by 20 mV.
 .control
+* Newton's default tolerance leaves the ladder's taps up to 0.6 mV from the solution
+option reltol=1e-6
 setplot const
 let op_tries = 0
 let op_follow = 1

@@ -11,7 +11,7 @@ vidd vddr vdd 0
 
 .include benches/mid_code.sp
 
-xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref bandgap
+xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref por_n bandgap
 xload vref 0 bench_load
 
 .save v(vdd) v(vref) v(xbg.vbg) v(xbg.xcore.a) v(xbg.xstart.sense)

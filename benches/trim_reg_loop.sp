@@ -11,7 +11,7 @@
 
 * flip-flop retention and working voltage of the register's supply
 .param v_retention = 0.5
-.param v_working = 0.9
+.param v_working = 1.0
 
 * controller clock, 32.768 kHz
 vclk clk_a 0 pulse(0 1 0 10n 10n {0.5 / 32768 - 10n} {1 / 32768})

@@ -49,17 +49,17 @@ First review
      - A register reset value of 33 cannot fail logic_reset.
      - medium
      - Aim the register fault at logic_bench.
-     - Not built yet: the trim register is listed in signoff/pending.
+     - tests/faults/trim_reg_reset_off.patch (reset value 33) fails logic_bench with 8 failures, and logic_reset stays at 0 unknowns, as the finding expects.
    * - 8
      - The offset gain at VREF is 6.5, not the 5.5 of R2/R1 alone.
      - medium
      - Input pair of 110 um2 a side and mirror of 60 um2 a side.
-     - powerup_offset: 3 mV of offset moves VREF by 19.4 mV at tt, a gain of 6.5. untrimmed: sigma 7.3 mV over the 30 samples at tt. The model test is not built yet.
+     - powerup_offset: 3 mV of offset moves VREF by 19.4 mV at tt, a gain of 6.5. untrimmed: sigma 5.84 mV over the 30 samples at tt. The model's offset gain at VREF is 6.5 and its untrimmed sigma at tt is 6.53 mV (runs/yield.txt, model).
    * - 9
      - The op-amp biases itself from its own output, so alone on a testbench every current level is a solution.
      - medium
      - Block testbenches close the op-amp around a replica of the core's load.
-     - Not built yet: the model and its block testbenches are listed in signoff/pending.
+     - The model testbench drives the op-amp into the Thevenin equivalent of the core and ladder at their working point and closes the loop with the core's own feedback factor. Its offset reads -0.012 to -0.036 mV at tt over 0 to 70 C and the three supplies, and model_agreement is 0.0012 to 0.0019 mV at the three corners (signoff sim of model).
    * - 10
      - Trim search and nine points as transients would cost about 250 core-minutes.
      - medium
@@ -69,7 +69,7 @@ First review
      - PNP saturation-current mismatch and the buffer's gain drift change with temperature and were missing from the trimmed budget.
      - low
      - Both terms go into the model.
-     - trimmed at every corner over 30 samples on transistors. The model comparison is not built yet.
+     - trimmed at every corner over 30 samples on transistors. The model draws the PNP saturation current with its temperature exponent and the buffer's offset and gain at each temperature and supply, and make yield reads a worst trimmed error of 2.83 mV over 30,000 draws (runs/yield.txt, model).
 
 Second review
 -------------
@@ -97,7 +97,7 @@ Second review
      - The supply dip erases the trim register, but supply_dip holds the code with sources.
      - high
      - The register needs a reset that does not depend on VREF, asserted whenever VDD falls below retention, and a code reload that lets VREF settle within 2 ms.
-     - Not built yet: the rule stands with the trim register in signoff/pending.
+     - bg_por senses VDD alone, trim_reg raises request after each reset, and supply_dip runs both in the loop. See the review of the register below.
 
 Review of the built circuit
 ---------------------------
@@ -178,6 +178,36 @@ The move of the compensation capacitor was read before simulation by a separate 
      - low
      - None needed. signoff loads the resistor and capacitor sets that each corner names.
      - res_ratio on the extracted bg_res reads R1 as 584.8, 635.9 and 528.3 kOhm at tt, ss_cold and ff_hot.
+
+Review of the register, its reset and its reload
+-------------------------------------------------
+
+The plan for the trim register, the power-on reset and the reload was read against the requirements by a separate reader before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 1
+     - The Icarus register in supply_dip has no supply, so it keeps its code through the dip. A power-on reset that never fires, or one whose output follows VDD, passes startup_dip. A release between 1.6 and 1.8 V at ss_cold would hold the register in reset for ever at 1.6 V.
+     - high
+     - The register's supply model (tb/trim_reg_supply.sv) reads VDD through bridges of its own, scrambles the code and clears request below 0.5 V, and honours clock and reset only above 1.0 V. bg_por trips above retention and releases below 1.6 V at every corner.
+     - tests/faults/por_n_on_vdd.patch (por_n follows VDD) fails startup_dip at tt, 4 ms against at most 2 (signoff sim of supply_dip on a patched copy; CI runs it at every corner). por_trip, por_release and por_release_working hold the trip above 0.5 V and the release between 1.0 and 1.6 V. They read a trip of 1.04 to 1.28 V and a release of 1.11 to 1.34 V at the three corners.
+   * - 2
+     - After every power-up and dip the register starts at 32, and VREF is inside 1% only once the controller has loaded the code. A slow controller would miss 2 ms unseen.
+     - medium
+     - A maximum request-to-load time of 122 us, four periods of a 32.768 kHz clock, in the port table and the datasheet. The testbench's controller answers at exactly that time.
+     - startup_10us_reg and startup_1ms_reg run both ramps with bg_por and trim_reg in the loop and code 13: 0.24 to 0.58 ms and 0.81 to 1.36 ms over the corners. startup_dip: 0.20 to 0.24 ms (signoff sim at each corner).
+   * - 3
+     - supply_dip takes its target from VREF before the dip, so a load that never takes leaves 32 before and after and passes.
+     - medium
+     - The testbench fails unless the register reads the loaded code before the dip and at the end, and VREF before the dip lies within one step of that code's DC value, which the same run reads with the code from sources for its last 0.5 ms.
+     - supply_dip itself, and tests/faults/cosim_code_reversed.patch, which feeds the controller's code into d_cosim in reversed bit order: the register loads 44 instead of 13 and startup_dip fails, 4 ms at tt. tests/test_settle.py covers a register that never took, before the dip and at the end, and VREF 1.7 and 2.0 mV from the code's value.
 
 Open question of the plan
 -------------------------

@@ -1,6 +1,6 @@
 * Trimmed bandgap reference macro
 
-.subckt bandgap vdd vss vsub t0 t1 t2 t3 t4 t5 vref
+.subckt bandgap vdd vss vsub t0 t1 t2 t3 t4 t5 vref por_n
 
 * core, drive and resistor top joined here
 xcore vdd vbg vbg pbias vss vsub bg_core
@@ -13,6 +13,9 @@ xtrim vbg t0 t1 t2 t3 t4 t5 vtap vdd vss vsub bg_trim
 
 * unity-gain buffer, output and inverting input joined here
 xbuf vtap vref vref pbias vdd vss vsub bg_buffer
+
+* power-on reset for the trim register, from VDD alone
+xpor vdd por_n vss vsub bg_por
 
 * wire loads of the tap and output nets
 cwtap vtap vss 50f

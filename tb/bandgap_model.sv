@@ -6,9 +6,9 @@ module bandgap_model #(
     parameter real VREF_MID    = 0.600,
     parameter real TRIM_STEP   = 0.0016,
     parameter int  MID_CODE    = 32,
-    parameter real VDD_WORKING = 1.5,
-    parameter real POR_TRIP    = 1.0,
-    parameter real POR_RELEASE = 1.35
+    parameter real VDD_WORKING = 1.6,
+    parameter real POR_TRIP    = 1.18,
+    parameter real POR_RELEASE = 1.24
 ) (
     input  real        VDD,
     input  real        VSS,

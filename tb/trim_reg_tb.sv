@@ -6,7 +6,7 @@ module trim_reg_tb;
 
     localparam real CLOCK_HALF_NS = 1.0e9 / 32768.0 / 2.0;
     localparam real RETAIN_V      = 0.5;
-    localparam real WORKING_V     = 0.9;
+    localparam real WORKING_V     = 1.0;
     localparam real VDD_NOMINAL   = 1.8;
     localparam real VDD_DIP       = 0.3;
     localparam real VREF_MID      = 0.600;
@@ -120,7 +120,7 @@ module trim_reg_tb;
 
     // Power up, reset, load
     task automatic power_up(input string name);
-        wait_vdd_above(1.2);
+        wait_vdd_above(1.1);
         #(1000.0);
         check({name, ": reset held"}, por_n === 1'b0);
         check({name, ": code 32 during reset"}, trim === MID_CODE);

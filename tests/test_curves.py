@@ -112,10 +112,20 @@ def test_noise_density(tmp_path):
 
 def test_transient_columns(tmp_path):
     (tmp_path / "settle.dat").write_text(settle_text())
-    time, vdd, vref = read_transient(tmp_path)
+    time, vdd, vref, code = read_transient(tmp_path)
     assert time[-1] == pytest.approx(4e-3)
     assert vdd[-1] == pytest.approx(1.8)
     assert vref[-1] == pytest.approx(0.6, abs=1e-3)
+    assert code is None
+
+
+def test_transient_with_register_code(tmp_path):
+    lines = settle_text().splitlines()
+    rows = [lines[0] + " code code_loaded code_vref"]
+    rows += [f"{line} 13 13 0.5696" for line in lines[1:] if line.strip()]
+    (tmp_path / "settle.dat").write_text("\n".join(rows) + "\n")
+    *_, code = read_transient(tmp_path)
+    assert list(np.unique(code)) == [13]
 
 
 def test_trimmed_grid(tmp_path):

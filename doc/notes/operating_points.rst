@@ -13,3 +13,13 @@ After those fixes trim_dac at ff_hot still read steps of 0.87 and 2.31 mV. Solve
 trim_dac now sweeps the code in one DC analysis, the bits decoded from the swept value by behavioural sources, so that each code is solved from the one before, as the part steps through the codes on a tester. The deck sets reltol to 1e-6, because Newton's default stopping tolerance is 1.2 mV at VBG, coarser than the step the bench reads, and it gives the sweep 500 iterations a point. The steps then read 1.586 to 1.592 mV at ff_hot, 1.591 to 1.597 at tt and 1.594 to 1.600 at ss_cold (signoff sim of trim_dac, schematic with the extracted core), as the schematic pair gives.
 
 The untrimmed and trimmed readings solve each point afresh and can land on either point. The two differ by 0.17 mV at VREF, a tenth of a step and under 3% of the 6 mV limit on the trimmed error.
+
+Points that depend on the path
+------------------------------
+
+The trimmed bench reads its grid in one session, each point solved from the one before. In 5 of its 90 samples one grid point lay 0.7 to 1.3 mV off its neighbours (tt samples 2, 7, 14 and 19 and ss_cold sample 2, in single runs of trimmed at each corner), and when bg_por joined the macro the worst trimmed error at tt rose from 1.83 to 2.28 mV on one such point (tt sample 30, 70 C, 1.6 V). Two causes were found by replaying the samples' own decks in a session.
+
+- Newton stopped within its default tolerance, about 0.6 mV on the ladder's taps, so the same point reached from 60 C and 1.6 V or from 60 C and 1.95 V read 598.546 or 597.724 mV. With reltol 1e-6 both paths read 598.546 mV. The trimmed bench now sets it for its whole session, and benches/op_settled.sp sets it for every deck that reads an operating point.
+- With reltol 1e-6, tt sample 7 still read 0.76 mV low at 0 C and 1.8 V. The operating point before it had needed true gmin stepping, and ngspice then kept about 1 pS from every node to ground: the trim pin held at 1.8 V drew 1.8 pA through gate-only nodes, and the 12.5 MOhm ladder sagged by 0.8 mV. Solving again kept the same point. After a reset of the circuit and the same settings, the point read as its neighbours. The trimmed bench now carries a sentinel source on a node of its own, whose current is zero unless such a conductance is left, and resets and solves again when it is not.
+
+With both fixes a single run of trimmed at tt reads no point more than 0.2 mV from its neighbours at the other supplies, and the worst trimmed error at tt is 1.66 mV (tt sample 28).

@@ -1,0 +1,36 @@
+powerup_slow_reg: 1 ms supply ramp, register and power-on reset in the loop
+.include spice/bg_opamp.sp
+.include spice/bg_core.sp
+.include spice/bandgap.sp
+.include benches/loads.sp
+
+* supply through 10 Ohm, ramp from 50 us
+vsup sup 0 pwl(0 0 50u 0 1.05m {vdd})
+rsup sup vddr 10
+vidd vddr vdd 0
+
+.include benches/trim_reg_loop.sp
+
+* After the run, the pins take the loaded code from sources, and VREF settles
+* to that code's DC value, so that a load that never took shows as a jump.
+vsel sel 0 pwl(0 1 4m 1 4.001m 0)
+
+xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref por_n bandgap
+xload vref 0 bench_load
+
+.save v(vdd) v(vref) v(xbg.vbg) v(xbg.xcore.a) v(xbg.xstart.sense) v(code) v(loaded) v(por_n) v(request_a) v(load_a)
+
+.control
+tran 1u 4.5m 0 2u
+meas tran code_vref_v avg v(vref) from=4.4m to=4.5m
+
+* waveforms for the settling measure, which reads them up to 4 ms
+let drop = v(xbg.vbg) - v(xbg.xcore.a)
+let sense = v(xbg.xstart.sense)
+let code_loaded = v(loaded)
+let code_vref = 0 * time + code_vref_v
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat vdd vref drop sense code code_loaded code_vref
+.endc
+.end

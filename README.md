@@ -1,6 +1,6 @@
 # ilmtrimbandgap
 
-A trimmed sub-microamp bandgap reference for SKY130 with 1.8 V MOS. It gives VREF = 0.600 V within 1% from 0 to 70 C after one trim at 27 C, runs from a storage capacitor held at 1.6 to 1.95 V, and draws 447 nA at typical (powerup_fast in the CI run below, on the extracted core). It feeds the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip, and ships as a hard macro with its production trim procedure.
+A trimmed sub-microamp bandgap reference for SKY130 with 1.8 V MOS. It gives VREF = 0.600 V within 1% from 0 to 70 C after one trim at 27 C, runs from a storage capacitor held at 1.6 to 1.95 V, and draws 447 nA at typical (powerup_fast in the CI run below, on the extracted core). It feeds the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip, and ships as a hard macro with its production trim procedure, a Python error model, and a small trim register with a power-on reset that reloads the trimmed code after every supply dip. The user guide is doc/datasheet.md.
 
 The core is a resistor-loaded Kuijk bandgap with an 8:1 pnp_05v5 array and res_high_po resistors at about 93 nA a branch at typical (VT ln 8 over the 585 kOhm of R1, a hand figure from the kit's resistor model). A two-stage op-amp whose every device runs in weak inversion forces the two core nodes equal; its loop is compensated by 5 pF from the first stage's output o1 to ground, so that pbias follows VDD in a ramp and in ripple. A 12.5 MOhm ladder divides VBG down to 64 taps near 0.6 V, a 6-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. The op-amp tail, the buffer tail and the start-up all act on one gate line, pbias, so every current follows the core's and one start-up frees them all from the zero-current state.
 
@@ -16,10 +16,12 @@ The core is a resistor-loaded Kuijk bandgap with an 8:1 pnp_05v5 array and res_h
        │         │      5 pF     │
        │         └─▲───────▲─────┘
        │ vbg kills │ A     │ B
-       │     ┌─────┴───────┴──────┐
-       └─────┤ *bg_res: R2a R1 R2b│  Kuijk core
-             │ *bg_pnp_array 1:8  │  collectors and substrate on VSUB
-             └────────────────────┘
+       │     ┌─────┴───────┴──────┐        │
+       └─────┤ *bg_res: R2a R1 R2b│  ┌─────┴──────────────────────────┐
+             │ *bg_pnp_array 1:8  │  │ trim_reg (RTL, hardened apart) │◄── clk load code_in
+             └────────────────────┘  └─────▲─────────────────────┬────┘
+                                           │ por_n               └──► request
+ VDD ──► bg_por (senses VDD alone) ────────┴──────────────────────────► POR_N
  VSS (core ground)                     VSUB (substrate, PNP collectors, p-taps, guard rings)
  * drawn by gdstk scripts in layout/, simulated extracted in every bench
 ```
@@ -32,8 +34,22 @@ The core is a resistor-loaded Kuijk bandgap with an 8:1 pnp_05v5 array and res_h
 | VSUB | ground | 0 V | Substrate: PNP collectors, NMOS and resistor bodies |
 | t0 to t5 | input | CMOS, VDD rails | Trim code, 32 is mid code, must be driven to a rail at all times |
 | VREF | output | 0.600 V | Buffered reference, up to 5 pF and two MOS gates |
+| POR_N | output | CMOS, VDD rails | Power-on reset from VDD alone, low while VDD is below the release voltage |
 
 VSS and VSUB must be joined outside the macro only.
+
+The trim register (rtl/trim_reg.sv) is hardened on its own and sits beside the macro:
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | Controller clock, up to 20 MHz |
+| por_n | input | From POR_N, resets the code to 32 at once, released on clk through two stages |
+| load | input | Takes code_in on the rising clk edge while high |
+| code_in[5:0] | input | Trimmed code from the chip's controller, later from the OTP read path |
+| trim[5:0] | output | To t0 to t5 |
+| request | output | Rises on the first clk edge after the reset is released, falls when a code is loaded |
+
+The controller must load the code within 122 us of request rising, four periods of a 32.768 kHz clock. The testbenches answer at exactly that time.
 
 ## Results
 
@@ -84,13 +100,25 @@ Rows that are not met yet, and parts of the specification that are not built yet
 
 ## Power-up
 
-The start-up senses VBG and pushes two to 3.6 times the core's branch current into it until VBG passes 0.75 to 0.99 V (startup_release in the CI run of commit 7612f54, schematic start-up with the extracted core; the ratio above 3 at 1.95 V is listed in signoff/pending). The compensation capacitor sits from o1 to ground, so pbias follows VDD during a supply ramp and the output mirror stays off until the start-up fires. VREF then rises to its final value without overshoot after a 10 us or a 1 ms supply ramp, and after a dip to 0.3 V it peaks at most 0.617 V (vref_peak rows of the same CI run in the results table above, every corner, with the extracted core).
+The start-up senses VBG and pushes two to 3.6 times the core's branch current into it until VBG passes 0.75 to 0.99 V (startup_release in the results table; the ratio above 3 at 1.95 V is listed in signoff/pending). The compensation capacitor sits from o1 to ground, so pbias follows VDD during a supply ramp and the output mirror stays off until the start-up fires. VREF then rises to its final value without overshoot after a 10 us or a 1 ms supply ramp.
+
+bg_por holds POR_N low until VDD passes 1.11 to 1.34 V and asserts it again below 1.04 to 1.28 V (por_trip and por_release in the results table). The register then holds 32, raises request once the reset is released, and takes the trimmed code from the controller. supply_dip, powerup_fast_reg and powerup_slow_reg run this with bg_por in transistors and the register's RTL in Icarus through d_cosim, with a controller that answers at exactly 122 us with code 13. They fail unless the register reads 13 before the dip and at the end and VREF lies within one step of code 13's DC value. The register's supply model scrambles its code below 0.5 V and ignores clock and reset below 1.0 V (design note "Power-on reset that never tripped").
 
 ## Production trim
 
 Trim at 27 C and 1.8 V with `bandgap.trim.trim(measure)`, where `measure(code)` sets the TRIM pins and returns VREF in volts. The procedure reads mid code, computes the code from the nominal step of 1.6 mV, and walks at most two codes toward 0.600 V. It refuses a reading that is not a finite voltage and a part whose code would fall outside 0 to 63.
 
 The buffer's output resistance is about 1 MOhm, so the measuring path must load VREF with no more than 0.1 nA DC, leakage included. A 10 MOhm meter would pull VREF down by tens of millivolts and trim the part to the wrong code. Use a high-impedance buffer or electrometer input, as recommended in "Low-Power Bandgap Design in Practice: From Topology Choice to Avoiding Layout Leakage", section 5.2. The trimmed testbench trims through exactly this load.
+
+## Error model and trimmed yield
+
+bandgap/model.py predicts VREF against temperature, supply and code from VBG = VBE_A - Vos + (R2/R1)(dVBE - Vos) with the op-amp's finite gain, the tap ratio and the buffer's offset and gain. The model testbench (bandgap/model_bench.py) takes every parameter from block testbenches at the same corner (benches/blocks/), runs the macro at mid code every 10 C from 0 to 70 C, and prints the largest difference as model_agreement. It also sums each block's 0.1 to 10 Hz noise through its gain, which puts the PNP pair's flicker noise first.
+
+`make yield` runs the model testbench at each corner and the 30-sample untrimmed set, then draws 10,000 mismatch samples a corner on the model and trims each with the production procedure. runs/yield.txt holds the result with its command: a yield of 100% against 6 mV at every corner, a worst trimmed error of 2.83 mV, and an untrimmed sigma of 6.53 mV at tt against 5.84 mV for the 30 transistor samples (model).
+
+## Trim register
+
+rtl/trim_reg.sv is synthesisable SystemVerilog, 10 flip-flops. tb/ holds its self-checking Icarus testbench around a real-number model of the macro (tb/bandgap_model.sv, with power pins), which checks reset, load, the loss of the code in a dip and the reload, and counts unknown outputs after reset (logic_bench and logic_reset). flow/ runs it through the stock OpenROAD flow on sky130hd with slow and fast Liberty corners and a 5% derate at a 20 MHz clock (flow_setup_slack, flow_hold_slack and flow_violations).
 
 ## Building and testing
 
@@ -100,17 +128,22 @@ You need these tools on the PATH:
 |---|---|
 | signoff | The project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice | Every testbench |
-| Python 3.11 with NumPy, pytest and gdstk | Design scripts, layout generators, trim procedure, measurements and their tests |
+| Python 3.11 with NumPy, pytest, gdstk and matplotlib | Design scripts, layout generators, trim procedure, model, measurements, curves and their tests |
 | Magic, Netgen and KLayout with the SKY130 decks | DRC, LVS and extraction of the drawn core, run by signoff |
+| Icarus Verilog with ngspice's ivlng.vpi | The register's testbench, and the register in the loop of the power-up and dip testbenches (d_cosim) |
+| Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts in $FLOW_HOME | The register's flow |
 
 The PDK is read from `$PDK_ROOT/sky130A`.
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the macro's netlists, the drawn core's GDS and the gm/ID tables, runs sign-off on every configuration in signoff/, and writes the results table above |
-| `make test` | The test command: checks the generated netlists, draws the core, builds the gm/ID tables, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make test` | The test command: checks the generated netlists, draws the core, builds the register's Icarus image and the gm/ID tables, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make layout` | The GDS of bg_pnp_array, bg_res and bg_inpair from the gdstk scripts in layout/, into build/gds/ |
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss_cold and ff_hot, in build/gmid/ |
+| `make cosim` | The register's Icarus image for d_cosim, in build/cosim/ |
+| `make yield` | The trimmed-yield study on the model, into runs/yield.txt and doc/figures/yield.png |
+| `make datasheet` | The datasheet's curves and layout views from a sign-off run (RUN, default build/signoff/ilmtrimbandgap), into doc/figures/ |
 
 While designing, `signoff sim signoff/ilmtrimbandgap.toml BENCH --corner tt` runs one testbench at one corner, and `--samples 30` adds the mismatch set.
 
@@ -121,8 +154,9 @@ While designing, `signoff sim signoff/ilmtrimbandgap.toml BENCH --corner tt` run
 | spice/ | One block a file. bg_res.sp and bg_trim.sp are typed out by the generator beside them, every other block is hand-written |
 | layout/ | gdstk scripts of the drawn core, one block a file, and the script that renders their PNG views |
 | benches/ | ngspice testbenches and the reference load (LDO input pair, comparator gate, 5 pF MIM) |
-| bandgap/ | gm/ID tables, trim procedure, trimmed testbench, settling and loop-margin measurements |
+| bandgap/ | gm/ID tables, trim procedure, trimmed testbench, settling and loop-margin measurements, error model with its block and model testbenches, yield study, register and flow testbenches, datasheet curves and table |
+| rtl/, tb/, flow/ | The trim register, its testbench and real-number macro model, and its flow settings and timing script |
 | signoff/ | Sign-off configurations (the macro, and one of kind analog for each drawn block), the locked limits, and pending |
-| tests/ | pytest, planted faults in tests/faults/ |
-| doc/ | Design review, design notes, and in doc/figures/ the layout views made by layout/render.py |
+| tests/ | pytest, planted faults in tests/faults/ (start-up kill, level netlist bit swap against the model, guard ring on VSS, register reset value, por_n on VDD, reversed code vector) |
+| doc/ | Datasheet, design review, design notes, and in doc/figures/ the curves, the yield histogram and the layout views |
 | runs/ | Records of runs outside CI, each with its command |

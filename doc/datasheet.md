@@ -1,0 +1,116 @@
+# ilmtrimbandgap: trimmed 0.600 V bandgap reference for SKY130
+
+## Description
+
+The macro gives a buffered reference of 0.600 V within 1% from 0 to 70 C after a single trim at 27 C. It runs from a storage capacitor held between 1.6 and 1.95 V and draws under half a microampere. It is meant for the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip.
+
+The core is a resistor-loaded Kuijk bandgap. A unit PNP and an array of eight (pnp_05v5_W3p40L3p40) carry about 93 nA a branch through res_high_po resistors, and a two-stage op-amp whose devices all run in weak inversion holds the two core nodes equal, so VBG sits near 1.23 V. A 12.5 MOhm ladder divides VBG into 64 taps near 0.6 V, a six-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. A static start-up frees the core from its zero-current state. A power-on reset that senses VDD alone (bg_por) drives POR_N.
+
+The trim code lives in a small register (trim_reg) that is hardened on its own. After every power-on reset it holds mid code 32 and raises request, and the chip's controller (later the OTP read path) answers with the trimmed code.
+
+```
+ VDD ──┬──────────────┬───────────────────┬─────────────────┬────────────┐
+       │              │                   │                 │            │
+   ┌───┴────┐    ┌────┴──────────┐   ┌────┴─────┐      ┌────┴─────┐ ┌────┴───┐
+   │startup ├─►  │ bg_opamp      │   │ bg_trim  │      │bg_buffer │ │ bg_por ├──► POR_N
+   │        │pbias (2-stage,    ├─► │ ladder + ├─vtap─►  5T OTA  ├──► VREF 0.600 V
+   └───▲────┘    │ weak inv.)    │vbg│ 64:1 tree│      │ unity    │ └────────┘
+       │         └─▲───────▲─────┘   └────▲─────┘      └──────────┘
+       │ vbg kills │ A     │ B            │ TRIM[5:0]
+       │     ┌─────┴───────┴──────┐       │
+       └─────┤ bg_res: R2a R1 R2b │  ┌────┴──────────────────────────┐
+             │ bg_pnp_array 1:8   │  │ trim_reg: clk por_n load       │
+             └────────────────────┘  │ code_in[5:0] trim[5:0] request │
+                                     └────────────────────────────────┘
+```
+
+## Pins
+
+Macro (bandgap):
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.6 to 1.95 V | Storage-capacitor supply |
+| VSS | ground | 0 V | Core ground: PNP bases, ladder bottom, NMOS sources |
+| VSUB | ground | 0 V | Substrate: PNP collectors, NMOS and resistor bodies, every p-tap |
+| TRIM[5:0] | input | CMOS, VDD rails | Trim code, 32 is mid code. Drive every pin to a rail at all times |
+| VREF | output | 0.600 V | Buffered reference, up to 5 pF and two MOS gates |
+| POR_N | output | CMOS, VDD rails | Power-on reset, low while VDD is below the release voltage |
+
+Join VSS and VSUB outside the macro only, because an extraction that sees both tapping the substrate shorts them.
+
+Trim register (trim_reg):
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | Controller clock, up to 20 MHz (32.768 kHz in the testbenches) |
+| por_n | input | From POR_N. Asserted low, it resets the code to 32 at once. Its release is taken on clk through two stages |
+| load | input | Takes code_in on the rising clk edge while high |
+| code_in[5:0] | input | Trimmed code from the controller or the OTP |
+| trim[5:0] | output | To TRIM[5:0] |
+| request | output | Rises on the first clk edge after the reset is released, falls when a code has been loaded |
+
+The controller must load the code within 122 us of request rising (four periods of a 32.768 kHz clock). With that answer VREF is back within 1% of its trimmed value well inside 2 ms after a dip to 0.3 V (startup_dip below).
+
+## Electrical characteristics
+
+<!-- characteristics begin: written by python3 -m bandgap.datasheet, do not edit by hand -->
+<!-- characteristics end -->
+
+The figures marked "macro, extracted core" come from ngspice on the whole macro, with bg_pnp_array, bg_res and bg_inpair extracted from their layout with capacitance and every other block from its transistor-level schematic. The noise is an estimate from .noise, because ngspice's devices are silent in a transient.
+
+## Curves
+
+Each curve comes from the CI sign-off run named above, drawn by `make datasheet`.
+
+![VREF error after trim](figures/trimmed_error.png)
+
+![Trim transfer](figures/trim_transfer.png)
+
+![Trim step](figures/trim_step.png)
+
+![Power-up, 10 us ramp](figures/powerup_fast.png)
+
+![Power-up, 1 ms ramp](figures/powerup_slow.png)
+
+![Supply dip](figures/supply_dip.png)
+
+![PSRR](figures/psrr.png)
+
+![Noise density](figures/noise.png)
+
+## Production trim
+
+Trim at 27 C and 1.8 V with `bandgap.trim.trim(measure)`, where `measure(code)` sets the TRIM pins and returns VREF in volts. The procedure reads mid code, computes the code from the nominal step of 1.6 mV, and then walks at most two codes toward 0.600 V while each step gets closer. It refuses a reading that is not a finite voltage and a part whose code would fall outside 0 to 63. Store the chosen code in the OTP or the controller.
+
+The buffer's output resistance is about 1 MOhm, so the measuring path must load VREF with no more than 0.1 nA DC, leakage included. That calls for an input resistance of at least 6 GOhm at 0.6 V. A 10 MOhm meter pulls VREF down by tens of millivolts and trims the part to the wrong code. The trimmed testbench trims through exactly this load (tester_load_shift in the table).
+
+## Power-up and supply dips
+
+While VDD is below the release voltage of bg_por, POR_N is low and the register holds 32. Once POR_N rises, the register raises request on its second clk edge, and the controller answers with the stored code. VREF settles first toward the mid-code value and then, after the load, to the trimmed value. A dip of the storage capacitor to 0.3 V erases any register, so bg_por asserts POR_N again on the way down and keeps it low on the way back up until the release voltage, and the cycle repeats.
+
+The testbenches supply_dip, powerup_fast_reg and powerup_slow_reg run this sequence with bg_por in transistors and the register's RTL in Icarus through d_cosim. The register's supply model scrambles its code while VDD is below 0.5 V and ignores clock and reset below 1.0 V, the working voltage of the kit's flip-flops (0.90 to 0.96 V in the recorded run runs/flop_retention.txt). The testbench's controller answers at exactly 122 us with code 13, and each testbench fails unless the register reads 13 before the dip and at the end and VREF lies within one step of code 13's DC value.
+
+## Trimmed yield
+
+`make yield` draws 10,000 mismatch samples a corner on the error model (input pair and mirror of both amplifiers, PNP saturation current with its temperature exponent, every resistor unit of the core and the ladder, from the kit's matching constants), trims each with the production procedure and reads it every 10 C from 0 to 70 C at 1.6, 1.8 and 1.95 V. The recorded result (runs/yield.txt, model) is a yield of 100% against the 6 mV limit at every corner, with a worst trimmed error of 2.83 mV and a 99.9th percentile of 2.47 mV. The model's untrimmed sigma at tt (6.53 mV) lies 12% above that of the 30-sample transistor set (5.84 mV), within one standard error of the smaller set.
+
+![Trimmed yield](figures/yield.png)
+
+## Error model
+
+`bandgap.model` predicts VREF against temperature, supply and code from the equations of the circuit, VBG = VBE_A - Vos + (R2/R1)(dVBE - Vos) with the op-amp's finite gain, then the tap ratio and the buffer's offset and gain. Its parameters come from block testbenches that the model testbench runs at each corner: the PNP array's VBE fit at the branch currents, the resistors at their working voltages, the op-amp closed around a linear replica of the core's load, the ladder at every code, and the buffer with the reference load. It also sums the 0.1 to 10 Hz noise of each block through its gain, which shows the PNP pair's flicker noise as the largest part of the output noise.
+
+## Layout
+
+The three matched leaves are drawn by gdstk scripts and signed off with zero DRC errors and an LVS match. Every testbench of the macro simulates them extracted.
+
+![PNP array](figures/layout_bg_pnp_array.png)
+
+![Core resistors](figures/layout_bg_res.png)
+
+![Input pair](figures/layout_bg_inpair.png)
+
+## Not yet met
+
+signoff/pending lists every row that is not met with its best figure and reason. At the time of this datasheet it holds the start-up injection ratio at 1.95 V (startup_ratio_high, 3.58 at ff_hot against at most 3, after three recorded designs) and the open finds of the testbenches.
