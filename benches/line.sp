@@ -4,6 +4,10 @@ line: supply swept 1.6 to 1.95 V at mid code
 .include spice/bandgap.sp
 .include benches/loads.sp
 
+* 500 Newton iterations a point, because the settled point's tolerance of 1e-6
+* (benches/op_settled.sp) holds for the sweep too
+.option itl2=500
+
 vsup sup 0 {vdd}
 rsup sup vdd 10
 
@@ -12,7 +16,11 @@ rsup sup vdd 10
 xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref por_n bandgap
 xload vref 0 bench_load
 
+.include benches/op_settled.sp
+
 .control
+* Sweep from the settled point, because the sweep's own first point, solved
+* afresh, fell back to a transient operating point at ff_hot with high resistors.
 dc vsup 1.6 1.95 0.01
 
 * check the core over the whole sweep

@@ -19,3 +19,5 @@ Least noise within the supply budget
 The 30 uVpp goal needs the present 1.09 mVpp cut by 36 times. By current alone that takes 36^(1/0.35), about 28,000 times the branch current. Within the 700 nA of the supply row, the core could take at most about 250 nA a branch (the ladder, op-amp, buffer and start-up keep about 200 nA), which lowers the noise by (250/93)^-0.35 to 0.71 of today, about 0.77 mVpp. A unit and an array eight times larger (8 and 64 emitters) would add a factor 8^-0.15 = 0.73, about 0.56 mVpp, for an array of about 100 units with its dummies, some 65 um square at the drawn pitch of 6.44 um. Neither reaches the goal, and no cheaper cure exists in this architecture, because the flicker noise of the emitters is not filtered by anything inside the loop's bandwidth. Chopping the op-amp would not help, since the op-amp is not the source.
 
 The row is a stretch goal and gates nothing. It stays printed as missed.
+
+The error model's sum of block noise agrees with this. Its block testbenches read each block's 0.1 to 10 Hz noise with .noise and carry it to VREF through the model's own gains: 125 uV rms from the unit PNP, 95 uV rms from the array of eight, 51 uV rms from the op-amp and 10 uV rms from the buffer, 1092 uVpp in all at tt, against 1092.5 uVpp from the noise testbench on the whole macro (model and noise testbenches of the CI run of commit d209c05).

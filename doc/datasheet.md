@@ -55,6 +55,32 @@ The controller must load the code within 122 us of request rising (four periods 
 ## Electrical characteristics
 
 <!-- characteristics begin: written by python3 -m bandgap.datasheet, do not edit by hand -->
+Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit d209c05 (8 cores, 2026-12-25). Minimum and maximum are the least and greatest over the corners (and mismatch samples where the conditions say so), typical is the tt value.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | From |
+|---|---|---|---|---|---|---|
+| Output voltage, mid code, untrimmed | each corner's supply and temperature | 0.5973 | 0.5993 | 0.6003 | V | macro, extracted core |
+| Output voltage, mid code, untrimmed, mismatch | tt, 1.8 V, 27 C, 30 mismatch samples | 0.5835 | 0.6023 | 0.6104 | V | macro, extracted core |
+| Error after the 27 C trim | 0 to 70 C, 1.6 to 1.95 V, every corner, 30 samples each |  | 1.007 | 2.094 | mV | macro, extracted core |
+| Trim step | every code, each corner | 1.586 | 1.591 | 1.6 | mV | macro, extracted core |
+| Trim range below mid code | code 32 to 0 | 50.77 | 50.94 |  | mV | macro, extracted core |
+| Trim range above mid code | code 32 to 63 | 49.22 | 49.38 |  | mV | macro, extracted core |
+| Line regulation | 1.6 to 1.95 V |  | 0.1088 | 0.1159 | mV | macro, extracted core |
+| Supply current | tt, 1.8 V, 27 C |  | 460.4 | 460.4 | nA | macro, extracted core |
+| Settling to 1% after a 10 us supply ramp | mid code |  | 0.3666 | 0.58 | ms | macro, extracted core |
+| Settling to 1% after a 1 ms supply ramp | mid code |  | 1.051 | 1.36 | ms | macro, extracted core |
+| Settling to 1% after a 10 us supply ramp, register in the loop | code 13 reloaded |  | 0.3681 | 0.5815 | ms | macro, extracted core |
+| Settling to 1% after a 1 ms supply ramp, register in the loop | code 13 reloaded |  | 1.052 | 1.364 | ms | macro, extracted core |
+| Settling to 1% after a dip to 0.3 V | 1.8 V, 50 us at 0.3 V, code 13 reloaded |  | 0.2045 | 0.2386 | ms | macro, extracted core |
+| Highest VREF during power-up or a dip | every ramp and dip testbench |  | 0.6093 | 0.6169 | V | macro, extracted core |
+| Power-on reset release, rising VDD | slow ramp | 1.11 | 1.243 | 1.338 | V | bg_por schematic |
+| Power-on reset trip, falling VDD | slow ramp | 1.039 | 1.178 | 1.278 | V | bg_por schematic |
+| Supply rejection | 1 kHz | 41.51 | 43.17 |  | dB | macro, extracted core |
+| Output noise, 0.1 to 10 Hz, peak to peak | estimated from .noise |  | 1092 | 1092 | uV | macro, extracted core |
+| Phase margin, core loop | each corner | 60.86 | 61.45 |  | deg | macro, extracted core |
+| Phase margin, buffer loop | 5 pF and the LDO input pair | 85.46 | 86.23 |  | deg | macro, extracted core |
+| Shift from the tester's 0.1 nA load | 27 C, 1.8 V, 30 samples |  | 0.1574 | 0.1808 | mV | macro, extracted core |
+| Model against transistors, untrimmed | mid code, 0 to 70 C |  | 0.0014 | 0.0019 | mV | model and macro |
 <!-- characteristics end -->
 
 The figures marked "macro, extracted core" come from ngspice on the whole macro, with bg_pnp_array, bg_res and bg_inpair extracted from their layout with capacitance and every other block from its transistor-level schematic. The noise is an estimate from .noise, because ngspice's devices are silent in a transient.
@@ -87,7 +113,7 @@ The buffer's output resistance is about 1 MOhm, so the measuring path must load 
 
 ## Power-up and supply dips
 
-While VDD is below the release voltage of bg_por, POR_N is low and the register holds 32. Once POR_N rises, the register raises request on its second clk edge, and the controller answers with the stored code. VREF settles first toward the mid-code value and then, after the load, to the trimmed value. A dip of the storage capacitor to 0.3 V erases any register, so bg_por asserts POR_N again on the way down and keeps it low on the way back up until the release voltage, and the cycle repeats.
+While VDD is below the release voltage of bg_por, POR_N is low and the register holds 32. Once POR_N rises, the register raises request on its second clk edge, and the controller answers with the stored code. VREF settles first toward the mid-code value and then, after the load, to the trimmed value. A dip of the storage capacitor to 0.3 V erases any register. On a slow fall bg_por asserts POR_N at its trip voltage. On a fast fall (10 us edges) it may not assert before VDD drops below the flip-flops' working voltage, where the register takes neither clock nor reset, but on the way back up it holds POR_N low from below 1.0 V until the release voltage, and the cycle repeats.
 
 The testbenches supply_dip, powerup_fast_reg and powerup_slow_reg run this sequence with bg_por in transistors and the register's RTL in Icarus through d_cosim. The register's supply model scrambles its code while VDD is below 0.5 V and ignores clock and reset below 1.0 V, the working voltage of the kit's flip-flops (0.90 to 0.96 V in the recorded run runs/flop_retention.txt). The testbench's controller answers at exactly 122 us with code 13, and each testbench fails unless the register reads 13 before the dip and at the end and VREF lies within one step of code 13's DC value.
 
@@ -99,7 +125,7 @@ The testbenches supply_dip, powerup_fast_reg and powerup_slow_reg run this seque
 
 ## Error model
 
-`bandgap.model` predicts VREF against temperature, supply and code from the equations of the circuit, VBG = VBE_A - Vos + (R2/R1)(dVBE - Vos) with the op-amp's finite gain, then the tap ratio and the buffer's offset and gain. Its parameters come from block testbenches that the model testbench runs at each corner: the PNP array's VBE fit at the branch currents, the resistors at their working voltages, the op-amp closed around a linear replica of the core's load, the ladder at every code, and the buffer with the reference load. It also sums the 0.1 to 10 Hz noise of each block through its gain, which shows the PNP pair's flicker noise as the largest part of the output noise.
+`bandgap.model` predicts VREF against temperature, supply and code from the equations of the circuit, VBG = VBE_A - Vos + (R2/R1)(dVBE - Vos) with the op-amp's finite gain, then the tap ratio and the buffer's offset and gain. Its parameters come from block testbenches that the model testbench runs at each corner: the PNP array's VBE fit at the branch currents, the resistors at their working voltages, the op-amp closed around a linear replica of the core's load, the ladder at every code, and the buffer with the reference load. It also sums the 0.1 to 10 Hz noise of each block through its gain. At tt the sum is 1092 uV peak to peak, as the noise testbench reads on the whole macro, and the PNP pair gives most of it: 125 and 95 uV rms from the unit and the array of eight, 51 uV rms from the op-amp and 10 uV rms from the buffer (model testbench of the CI run named above). The PNP's flicker noise therefore sets the output noise, and no op-amp sizing within the current budget brings it near the 30 uV stretch goal.
 
 ## Layout
 
@@ -113,4 +139,4 @@ The three matched leaves are drawn by gdstk scripts and signed off with zero DRC
 
 ## Not yet met
 
-signoff/pending lists every row that is not met with its best figure and reason. At the time of this datasheet it holds the start-up injection ratio at 1.95 V (startup_ratio_high, 3.58 at ff_hot against at most 3, after three recorded designs) and the open finds of the testbenches.
+signoff/pending lists every row that is not met with its best figure and reason. At the time of this datasheet it holds one row: the current that the start-up injects into VBG reaches 3.58 times the branch current at ff_hot and 1.95 V, against at most 3 (startup_ratio_high, after three recorded designs). The stretch goal on noise (30 uV peak to peak) is missed by the PNPs' own flicker noise, as above. Flip-flop retention could not be measured in simulation, so the register's testbench model takes 0.5 V for it.
