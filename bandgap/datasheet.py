@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from bandgap.results import ResultsError, replace_between
+
 BEGIN = "<!-- characteristics begin: written by python3 -m bandgap.datasheet, do not edit by hand -->"
 END = "<!-- characteristics end -->"
 MACRO = "macro, extracted core"
@@ -116,12 +118,10 @@ def table(rows, run):
 
 
 def replace(page_path, text):
-    page = Path(page_path).read_text()
-    if BEGIN not in page or END not in page:
-        raise DatasheetError(f"{page_path} has no characteristics markers")
-    head, rest = page.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    Path(page_path).write_text(head + text + tail)
+    try:
+        replace_between(page_path, text, BEGIN, END)
+    except ResultsError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def main(argv=None):

@@ -34,13 +34,18 @@ def section(report, table, run):
     ])
 
 
+def replace_between(path, text, begin, end):
+    """Put text in place of the block from begin to end in a page."""
+    page = Path(path).read_text()
+    if begin not in page or end not in page:
+        raise ResultsError(f"{path} has no markers {begin} and {end}")
+    head, rest = page.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    Path(path).write_text(head + text + tail)
+
+
 def replace(readme, text):
-    page = Path(readme).read_text()
-    if BEGIN not in page or END not in page:
-        raise ResultsError(f"{readme} has no results markers")
-    head, rest = page.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    Path(readme).write_text(head + text + tail)
+    replace_between(readme, text, BEGIN, END)
 
 
 def main(argv=None):

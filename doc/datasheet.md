@@ -119,13 +119,11 @@ The testbenches supply_dip, powerup_fast_reg and powerup_slow_reg run this seque
 
 ## Trimmed yield
 
+`bandgap.model` predicts VREF against temperature, supply and code from the equations of the circuit, VBG = VBE_A - Vos + (R2/R1)(dVBE - Vos) with the op-amp's finite gain, then the tap ratio and the buffer's offset and gain. Its parameters come from block testbenches that the model testbench runs at each corner: the PNP array's VBE fit at the branch currents, the resistors at their working voltages, the op-amp closed around a linear replica of the core's load, the ladder at every code, and the buffer with the reference load. It also sums the 0.1 to 10 Hz noise of each block through its gain. At tt the sum is 1092 uV peak to peak, as the noise testbench reads on the whole macro, and the PNP pair gives most of it: 125 and 95 uV rms from the unit and the array of eight, 51 uV rms from the op-amp and 10 uV rms from the buffer (model testbench of the CI run named above). The PNP's flicker noise therefore sets the output noise, and no op-amp sizing within the current budget brings it near the 30 uV stretch goal.
+
 `make yield` draws 10,000 mismatch samples a corner on the error model (input pair and mirror of both amplifiers, PNP saturation current with its temperature exponent, every resistor unit of the core and the ladder, from the kit's matching constants), trims each with the production procedure and reads it every 10 C from 0 to 70 C at 1.6, 1.8 and 1.95 V. The recorded result (runs/yield.txt, model) is a yield of 100% against the 6 mV limit at every corner, with a worst trimmed error of 2.83 mV and a 99.9th percentile of 2.47 mV. The model's untrimmed sigma at tt (6.53 mV) lies 12% above that of the 30-sample transistor set (5.84 mV), within one standard error of the smaller set.
 
 ![Trimmed yield](figures/yield.png)
-
-## Error model
-
-`bandgap.model` predicts VREF against temperature, supply and code from the equations of the circuit, VBG = VBE_A - Vos + (R2/R1)(dVBE - Vos) with the op-amp's finite gain, then the tap ratio and the buffer's offset and gain. Its parameters come from block testbenches that the model testbench runs at each corner: the PNP array's VBE fit at the branch currents, the resistors at their working voltages, the op-amp closed around a linear replica of the core's load, the ladder at every code, and the buffer with the reference load. It also sums the 0.1 to 10 Hz noise of each block through its gain. At tt the sum is 1092 uV peak to peak, as the noise testbench reads on the whole macro, and the PNP pair gives most of it: 125 and 95 uV rms from the unit and the array of eight, 51 uV rms from the op-amp and 10 uV rms from the buffer (model testbench of the CI run named above). The PNP's flicker noise therefore sets the output noise, and no op-amp sizing within the current budget brings it near the 30 uV stretch goal.
 
 ## Layout
 
