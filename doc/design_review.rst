@@ -59,7 +59,7 @@ First review
      - The op-amp biases itself from its own output, so alone on a testbench every current level is a solution.
      - medium
      - Block testbenches close the op-amp around a replica of the core's load.
-     - The model testbench drives the op-amp into the Thevenin equivalent of the core and ladder at their working point and closes the loop with the core's own feedback factor. Its offset reads -0.012 to -0.036 mV at tt over 0 to 70 C and the three supplies, and model_agreement is 0.0012 to 0.0019 mV at the three corners (CI run of commit d209c05). tests/faults/trim_bits_swapped.patch, which swaps the two top TRIM bits in the macro's level netlist, fails it by 25.4 to 25.5 mV.
+     - The model testbench drives the op-amp into the Thevenin equivalent of the core and ladder at their working point and closes the loop with the core's own feedback factor. Its offset reads -0.012 to -0.036 mV at tt over 0 to 70 C and the three supplies, and model_agreement is 0.0012 to 0.0019 mV at the three corners (CI run of commit adb1f6c). tests/faults/trim_bits_swapped.patch, which swaps the two top TRIM bits in the macro's level netlist, fails it by 25.4 to 25.5 mV.
    * - 10
      - Trim search and nine points as transients would cost about 250 core-minutes.
      - medium
@@ -197,17 +197,17 @@ The plan for the trim register, the power-on reset and the reload was read again
      - The Icarus register in supply_dip has no supply, so it keeps its code through the dip. A power-on reset that never fires, or one whose output follows VDD, passes startup_dip. A release between 1.6 and 1.8 V at ss_cold would hold the register in reset for ever at 1.6 V.
      - high
      - The register's supply model (tb/trim_reg_supply.sv) reads VDD through bridges of its own, scrambles the code and clears request below 0.5 V, and honours clock and reset only above 1.0 V. bg_por trips above retention and releases below 1.6 V at every corner.
-     - tests/faults/por_n_on_vdd.patch (the output NOR's pull-downs on vdd, so por_n is only ever pulled towards VDD) fails startup_dip at tt and ff_hot, 4 ms against at most 2. At ss_cold por_n still sits about one threshold below VDD near 1 V, reads as a reset, and the row is met at 0.21 ms. por_trip, por_release and por_release_working hold the trip above 0.5 V and the release between 1.0 and 1.6 V. They read a trip of 1.04 to 1.28 V and a release of 1.11 to 1.34 V at the three corners (CI run of commit d209c05, schematic bg_por).
+     - tests/faults/por_n_on_vdd.patch (the output NOR's pull-downs on vdd, so por_n is only ever pulled towards VDD) fails startup_dip at tt and ff_hot, 4 ms against at most 2. At ss_cold por_n still sits about one threshold below VDD near 1 V, reads as a reset, and the row is met at 0.21 ms. por_trip, por_release and por_release_working hold the trip above 0.5 V and the release between 1.0 and 1.6 V. They read a trip of 1.04 to 1.28 V and a release of 1.11 to 1.34 V at the three corners (CI run of commit adb1f6c, schematic bg_por).
    * - 2
      - After every power-up and dip the register starts at 32, and VREF is inside 1% only once the controller has loaded the code. A slow controller would miss 2 ms unseen.
      - medium
      - A maximum request-to-load time of 122 us, four periods of a 32.768 kHz clock, in the port table and the datasheet. The testbench's controller answers at exactly that time.
-     - startup_10us_reg and startup_1ms_reg run both ramps with bg_por and trim_reg in the loop and code 13: 0.24 to 0.58 ms and 0.81 to 1.36 ms over the corners. startup_dip: 0.20 to 0.24 ms (CI run of commit d209c05, extracted core).
+     - startup_10us_reg and startup_1ms_reg run both ramps with bg_por and trim_reg in the loop and code 13: 0.24 to 0.58 ms and 0.81 to 1.36 ms over the corners. startup_dip: 0.20 to 0.24 ms (CI run of commit adb1f6c, extracted core).
    * - 3
      - supply_dip takes its target from VREF before the dip, so a load that never takes leaves 32 before and after and passes.
      - medium
      - The testbench fails unless the register reads the loaded code before the dip and at the end, and VREF before the dip lies within one step of that code's DC value, which the same run reads with the code from sources for its last 0.5 ms.
-     - supply_dip itself, and tests/faults/cosim_code_reversed.patch, which feeds the controller's code into d_cosim in reversed bit order: the register loads 44 instead of 13 and startup_dip fails, 4 ms at every corner (CI run of commit d209c05). tests/test_settle.py covers a register that never took, before the dip and at the end, and VREF 1.7 and 2.0 mV from the code's value.
+     - supply_dip itself, and tests/faults/cosim_code_reversed.patch, which feeds the controller's code into d_cosim in reversed bit order: the register loads 44 instead of 13 and startup_dip fails, 4 ms at every corner (CI run of commit adb1f6c). tests/test_settle.py covers a register that never took, before the dip and at the end, and VREF 1.7 and 2.0 mV from the code's value.
 
 Open question of the plan
 -------------------------

@@ -20,4 +20,4 @@ The 30 uVpp goal needs the present 1.09 mVpp cut by 36 times. By current alone t
 
 The row is a stretch goal and gates nothing. It stays printed as missed.
 
-The error model's sum of block noise agrees with this. Its block testbenches read each block's 0.1 to 10 Hz noise with .noise and carry it to VREF through the model's own gains: 125 uV rms from the unit PNP, 95 uV rms from the array of eight, 51 uV rms from the op-amp and 10 uV rms from the buffer, 1092 uVpp in all at tt, against 1092.5 uVpp from the noise testbench on the whole macro (model and noise testbenches of the CI run of commit d209c05).
+The error model's sum of block noise agrees with this. Its block testbenches read each block's 0.1 to 10 Hz noise with .noise and carry it to VREF through the model's own gains: 125 uV rms from the unit PNP, 95 uV rms from the array of eight, 51 uV rms from the op-amp and 10 uV rms from the buffer, 1092 uVpp in all at tt, against 1092.5 uVpp from the noise testbench on the whole macro (model and noise testbenches of the CI run of commit adb1f6c).

@@ -54,7 +54,7 @@ The controller must load the code within 122 us of request rising, four periods 
 ## Results
 
 <!-- results begin: written by python3 -m bandgap.results, do not edit by hand -->
-Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit d209c05 (8 cores, 2026-12-25), with verdict OPEN. Every bench simulates the drawn core (bg_pnp_array, bg_res and bg_inpair) as extracted from its layout with its capacitance, and the rest of the macro (start-up, the op-amp's tail, second stage and output mirror, ladder, buffer) from its transistor-level schematic. The status column says 'on the schematic' wherever part of the macro is still schematic.
+Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit adb1f6c (8 cores, 2026-12-25), with verdict OPEN. Every bench simulates the drawn core (bg_pnp_array, bg_res and bg_inpair) as extracted from its layout with its capacitance, and the rest of the macro (start-up, the op-amp's tail, second stage and output mirror, ladder, buffer) from its transistor-level schematic. The status column says 'on the schematic' wherever part of the macro is still schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit d209
 | Largest trim step over all 63 code steps | at most 1.8 | 1.6002 | mV | ss_cold | 1.5918 | 1.6002 | met on the schematic |
 | Trim range below mid code (code 32 to code 0) | at least 44 | 50.774 | mV | ff_hot | 50.774 | 51.023 | met on the schematic |
 | Trim range above mid code (code 32 to code 63) | at least 44 | 49.223 | mV | ff_hot | 49.223 | 49.464 | met on the schematic |
-| Output change over a 1.6 to 1.95 V supply sweep | at most 2 | 0.11594 | mV | ss_cold | 0.10884 | 0.11594 | met on the schematic |
+| Output change over a 1.6 to 1.95 V supply sweep | at most 2 | 0.11594 | mV | ss_cold | 0.10885 | 0.11594 | met on the schematic |
 | Settling to 1% after a 10 us supply ramp, from the ramp's start | at most 2 | 0.58001 | ms | ss_cold | 0.23846 | 0.58001 | met on the schematic |
 | Settling to 1% after a 1 ms supply ramp, from the ramp's start | at most 2 | 1.3599 | ms | ss_cold | 0.81373 | 1.3599 | met on the schematic |
 | Settling to 1% after a dip from 1.8 V to 0.3 V and back, from the start of the recovery | at most 2 | 0.23861 | ms | ss_cold | 0.20144 | 0.23861 | met on the schematic |

@@ -55,7 +55,7 @@ The controller must load the code within 122 us of request rising (four periods 
 ## Electrical characteristics
 
 <!-- characteristics begin: written by python3 -m bandgap.datasheet, do not edit by hand -->
-Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit d209c05 (8 cores, 2026-12-25). Minimum and maximum are the least and greatest over the corners (and mismatch samples where the conditions say so), typical is the tt value.
+Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit adb1f6c (8 cores, 2026-12-25). Minimum and maximum are the least and greatest over the corners (and mismatch samples where the conditions say so), typical is the tt value.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | From |
 |---|---|---|---|---|---|---|
