@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ("time", "vdd", "vref", "drop", "sense")
+START_COLUMNS = ("vbg",)
 REGISTER_COLUMNS = ("code", "code_loaded", "code_vref")
 MODES = ("ramp", "dip")
 
@@ -19,6 +20,10 @@ VREF_MIN = 0.556
 VREF_MAX = 0.644
 DROP_MIN = 0.45
 SENSE_MAX = 0.1
+
+# The start-up counts as armed once its sense node passes this level, and as
+# released when the node falls below SENSE_MAX again.
+SENSE_ARMED = 0.2
 
 # With the register in the loop, VREF must sit within one nominal trim step of
 # the loaded code's DC value, so that a load that never took cannot pass.
@@ -54,8 +59,10 @@ def read_settle(path):
     if not lines:
         raise SettleError(f"{path} is empty")
     names = tuple(name.lower() for name in lines[0].split())
-    if names not in (COLUMNS, COLUMNS + REGISTER_COLUMNS):
+    layouts = [COLUMNS + start + register for start in ((), START_COLUMNS) for register in ((), REGISTER_COLUMNS)]
+    if names not in layouts:
         raise SettleError(f"{path} has columns {' '.join(names)}, expected {' '.join(COLUMNS)}, "
+                          f"then {' '.join(START_COLUMNS)} for the start-up's releases, "
                           f"then {' '.join(REGISTER_COLUMNS)} with the register in the loop")
 
     # Parse the rows
@@ -70,7 +77,7 @@ def read_settle(path):
             raise SettleError(f"{path} line {number} is not numeric: {line.strip()}") from None
     if not rows:
         raise SettleError(f"{path} holds no data")
-    return tuple(np.array(column) for column in zip(*rows))
+    return dict(zip(names, (np.array(column) for column in zip(*rows))))
 
 
 def crossing(t0, t1, v0, v1, level):
@@ -195,6 +202,41 @@ def measure(time, vdd, vref, drop, sense, mode, code=None, code_loaded=None, cod
     return Settling(leaves - start, None, start, target, vref_end, peak)
 
 
+@dataclass(frozen=True)
+class Releases:
+    count: int
+    lowest_vbg: float | None
+    first: float | None
+
+
+def count_releases(time, sense, vbg, start=None):
+    """Arm-to-release cycles of the start-up from start on, and the lowest VBG after the first."""
+    time, sense, vbg = (np.asarray(wave, dtype=float) for wave in (time, sense, vbg))
+    if not (time.ndim == sense.ndim == vbg.ndim == 1 and time.size == sense.size == vbg.size):
+        raise SettleError("time, sense and vbg must be one-dimensional and of equal length")
+    if time.size < 2 or not all(np.isfinite(wave).all() for wave in (time, sense, vbg)):
+        raise SettleError("time, sense and vbg need at least two finite samples")
+    if not (np.diff(time) > 0).all():
+        raise SettleError("time does not increase at every sample")
+
+    # Walk the sense node with hysteresis
+    first = int(np.searchsorted(time, start)) if start is not None else 0
+    armed = False
+    count = 0
+    first_release = None
+    for index in range(first, time.size):
+        if not armed and sense[index] > SENSE_ARMED:
+            armed = True
+        elif armed and sense[index] < SENSE_MAX:
+            armed = False
+            count += 1
+            if first_release is None:
+                first_release = index
+    if first_release is None:
+        return Releases(count, None, None)
+    return Releases(count, float(vbg[first_release:].min()), float(time[first_release]))
+
+
 def settle_time(time, vdd, vref, drop, sense, mode, **register):
     """Settling time in seconds and the reason for a failed run, or None."""
     result = measure(time, vdd, vref, drop, sense, mode, **register)
@@ -213,11 +255,15 @@ def main(argv=None):
     try:
         waves = read_settle(path)
         if args.end_ms is not None:
-            kept = waves[0] <= args.end_ms * 1e-3 * (1 + 1e-9)
+            kept = waves["time"] <= args.end_ms * 1e-3 * (1 + 1e-9)
             if np.count_nonzero(kept) < 2 or kept.all():
                 raise SettleError(f"{path} does not run past {args.end_ms} ms, or ends before it starts")
-            waves = tuple(wave[kept] for wave in waves)
-        result = measure(*waves[:5], args.mode, *waves[5:])
+            waves = {name: wave[kept] for name, wave in waves.items()}
+        register = {name: waves.get(column) for name, column in zip(("code", "code_loaded", "code_vref"), REGISTER_COLUMNS)}
+        result = measure(*(waves[name] for name in COLUMNS), args.mode, **register)
+        releases = None
+        if "vbg" in waves:
+            releases = count_releases(waves["time"], waves["sense"], waves["vbg"], start=result.rise_start)
     except SettleError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
@@ -231,7 +277,19 @@ def main(argv=None):
     print(f"vref_end_v = {result.vref_end:.6g}")
     print(f"vref_peak_v = {result.peak:.6g}")
     print(f"settle_ms = {result.seconds * 1e3:.6g}")
+    if releases is not None:
+        report_releases(releases)
     return 0
+
+
+def report_releases(releases):
+    # A start-up that never released reads 0 V, the worst a lowest VBG can be
+    if releases.first is None:
+        print("settle: the start-up never released after the final rise")
+    else:
+        print(f"settle: first release at {releases.first * 1e3:.4g} ms")
+    print(f"startup_releases = {releases.count}")
+    print(f"vbg_after_release_v = {releases.lowest_vbg if releases.lowest_vbg is not None else 0.0:.6g}")
 
 
 if __name__ == "__main__":

@@ -36,7 +36,11 @@ rt3 ts3 t3 1k
 rt4 ts4 t4 1k
 rt5 ts5 t5 1k
 
-xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref por_n bandgap
+* EN held high from the supply through 1 kOhm
+een ens 0 vdd 0 1
+ren ens en 1k
+
+xbg vdd 0 0 en t0 t1 t2 t3 t4 t5 vref por_n bandgap
 xload vref 0 bench_load
 
 * production measuring path, its largest allowed DC load

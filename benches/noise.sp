@@ -8,7 +8,8 @@ vsup sup 0 dc {vdd} ac 1
 rsup sup vdd 10
 .include benches/mid_code.sp
 
-xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref por_n bandgap
+.include benches/enable_high.sp
+xbg vdd 0 0 en t0 t1 t2 t3 t4 t5 vref por_n bandgap
 xload vref 0 bench_load
 
 .include benches/op_settled.sp

@@ -9,7 +9,8 @@ rsup sup vdd 10
 
 .include benches/mid_code.sp
 
-xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref por_n bandgap
+.include benches/enable_high.sp
+xbg vdd 0 0 en t0 t1 t2 t3 t4 t5 vref por_n bandgap
 xload vref 0 bench_load
 
 * drawn input pair alone, biased at the running op-amp's tail current and inputs
@@ -25,58 +26,85 @@ vo1 fhold fo1 0
 vfss fss 0 0
 xfix finp finn ftail fo1 fss 0 bg_inpair
 
+* drawn op-amp stage alone, held at the running macro's o1, pbias, tail and VBG
+* Each group's gm/ID comes from a 1 mV step of its gate line, read from the current
+* of the held node it drives, so no device inside the drawn block is read by name.
+vstage_sup ssup 0 {vdd}
+vstage_en sen 0 {vdd}
+vstage_en_n sen_n 0 0
+vstage_ss sss 0 0
+eso1 so1_h 0 xbg.o1 0 1
+vso1 so1_h so1 0
+espb spb_h 0 xbg.pbias 0 1
+vspb spb_h spb 0
+estail stail_h 0 xbg.xcore.xamp.tail 0 1
+vstail stail_h stail 0
+esout sout_h 0 xbg.vbg 0 1
+vsout sout_h sout 0
+xstage so1 stail sout spb sen sen_n ssup sss 0 bg_opstage
+
 .include benches/op_settled.sp
 
 .control
 let drop = v(xbg.vbg) - v(xbg.xcore.a)
 let sense = v(xbg.xstart.sense)
+let level = v(xbg.xcore.a)
 echo "drop_v = $&drop"
 echo "sense_v = $&sense"
-
-* lowest gm/ID over the op-amp's own schematic devices
-let each = vector(26)
-let each[0] = @m.xbg.xcore.xamp.xmt1.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmt1.msky130_fd_pr__pfet_01v8[id])
-let each[1] = @m.xbg.xcore.xamp.xmt2.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmt2.msky130_fd_pr__pfet_01v8[id])
-let each[2] = @m.xbg.xcore.xamp.xmd1.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmd1.msky130_fd_pr__pfet_01v8[id])
-let each[3] = @m.xbg.xcore.xamp.xmd2.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmd2.msky130_fd_pr__pfet_01v8[id])
-let each[4] = @m.xbg.xcore.xamp.xmd3.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmd3.msky130_fd_pr__pfet_01v8[id])
-let each[5] = @m.xbg.xcore.xamp.xmd4.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmd4.msky130_fd_pr__pfet_01v8[id])
-let each[6] = @m.xbg.xcore.xamp.xmo1.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmo1.msky130_fd_pr__pfet_01v8[id])
-let each[7] = @m.xbg.xcore.xamp.xmo2.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmo2.msky130_fd_pr__pfet_01v8[id])
-let each[8] = @m.xbg.xcore.xamp.xmo3.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmo3.msky130_fd_pr__pfet_01v8[id])
-let each[9] = @m.xbg.xcore.xamp.xmo4.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmo4.msky130_fd_pr__pfet_01v8[id])
-let each[10] = @m.xbg.xcore.xamp.xmo5.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmo5.msky130_fd_pr__pfet_01v8[id])
-let each[11] = @m.xbg.xcore.xamp.xmo6.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmo6.msky130_fd_pr__pfet_01v8[id])
-let each[12] = @m.xbg.xcore.xamp.xmo7.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmo7.msky130_fd_pr__pfet_01v8[id])
-let each[13] = @m.xbg.xcore.xamp.xmo8.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmo8.msky130_fd_pr__pfet_01v8[id])
-let each[14] = @m.xbg.xcore.xamp.xmo9.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmo9.msky130_fd_pr__pfet_01v8[id])
-let each[15] = @m.xbg.xcore.xamp.xmo10.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmo10.msky130_fd_pr__pfet_01v8[id])
-let each[16] = @m.xbg.xcore.xamp.xmo11.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmo11.msky130_fd_pr__pfet_01v8[id])
-let each[17] = @m.xbg.xcore.xamp.xmo12.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmo12.msky130_fd_pr__pfet_01v8[id])
-let each[18] = @m.xbg.xcore.xamp.xmo13.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmo13.msky130_fd_pr__pfet_01v8[id])
-let each[19] = @m.xbg.xcore.xamp.xmo14.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmo14.msky130_fd_pr__pfet_01v8[id])
-let each[20] = @m.xbg.xcore.xamp.xmo15.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmo15.msky130_fd_pr__pfet_01v8[id])
-let each[21] = @m.xbg.xcore.xamp.xmo16.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xmo16.msky130_fd_pr__pfet_01v8[id])
-let each[22] = @m.xbg.xcore.xamp.xm6_1.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xm6_1.msky130_fd_pr__nfet_01v8[id])
-let each[23] = @m.xbg.xcore.xamp.xm6_2.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xm6_2.msky130_fd_pr__nfet_01v8[id])
-let each[24] = @m.xbg.xcore.xamp.xm6_3.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xm6_3.msky130_fd_pr__nfet_01v8[id])
-let each[25] = @m.xbg.xcore.xamp.xm6_4.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xbg.xcore.xamp.xm6_4.msky130_fd_pr__nfet_01v8[id])
-let gmid_min = vecmin(each)
-echo "opamp_gmid: lowest of the tail, diode, output mirror and M6 is $&gmid_min"
-
-* copy the running tail current and input level to the drawn pair
-let tail = abs(@m.xbg.xcore.xamp.xmt1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbg.xcore.xamp.xmt2.msky130_fd_pr__pfet_01v8[id])
-let level = v(xbg.xcore.a)
-let tail_na = tail * 1e9
-echo "tail_na = $&tail_na"
-alter ifix dc = tail
-alter vcm dc = level
-set tail_a = "$&tail"
-set own_min = "$&gmid_min"
 set core_ok = 0
 if drop > 0.45 & sense < 0.1 & const.op_follow < 0.02
   set core_ok = 1
 end
+set level_v = "$&level"
+
+* currents of the stage replica at the running point
+let tail = abs(i(vstail))
+let out = abs(i(vsout))
+let m6 = abs(i(vstage_ss))
+set tail_a = "$&tail"
+set out_a = "$&out"
+set m6_a = "$&m6"
+
+* gm/ID of the stage's groups from 1 mV steps of o1 and pbias
+alter vso1 dc = -1m
+op
+let m6_up = abs(i(vstage_ss))
+set m6_up = "$&m6_up"
+alter vso1 dc = 0
+alter vspb dc = 1m
+op
+let tail_up = abs(i(vstail))
+let out_up = abs(i(vsout))
+let diode_up = i(vspb)
+set tail_up = "$&tail_up"
+set out_up = "$&out_up"
+set diode_up = "$&diode_up"
+alter vspb dc = -1m
+op
+let gmid_tail = (abs(i(vstail)) - $tail_up) / (-2m * $tail_a)
+let gmid_out = (abs(i(vsout)) - $out_up) / (-2m * $out_a)
+let gmid_diode = abs(i(vspb) - $diode_up) / (2m * $m6_a)
+let gmid_m6 = ($m6_up - $m6_a) / (1m * $m6_a)
+alter vspb dc = 0
+echo "opamp_gmid: tail $&gmid_tail, output $&gmid_out, diode $&gmid_diode, M6 $&gmid_m6"
+let gmid_min = gmid_tail
+if gmid_out < gmid_min
+  let gmid_min = gmid_out
+end
+if gmid_diode < gmid_min
+  let gmid_min = gmid_diode
+end
+if gmid_m6 < gmid_min
+  let gmid_min = gmid_m6
+end
+echo "opamp_gmid: lowest of the tail, diode, output mirror and M6 is $&gmid_min"
+
+* copy the running tail current and input level to the drawn pair
+let tail_na = $tail_a * 1e9
+echo "tail_na = $&tail_na"
+alter ifix dc = $tail_a
+alter vcm dc = $level_v
+set own_min = "$&gmid_min"
 
 * pair gm from a differential sweep, at the balance point
 dc vid -2m 2m 0.1m

@@ -11,14 +11,14 @@ vidd vddr vdd 0
 
 .include benches/mid_code.sp
 
-xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref por_n bandgap
+.include benches/enable_high.sp
+xbg vdd 0 0 en t0 t1 t2 t3 t4 t5 vref por_n bandgap
 xload vref 0 bench_load
 
-.save v(vdd) v(vref) v(xbg.vbg) v(xbg.xcore.a) v(xbg.xstart.sense) i(vidd)
-.save @m.xbg.xstart.xmp1.msky130_fd_pr__pfet_01v8[id]
-.save @m.xbg.xstart.xmap.msky130_fd_pr__pfet_01v8[id]
-.save @m.xbg.xstart.xmsw.msky130_fd_pr__pfet_01v8[id]
-.save @m.xbg.xstart.xmi.msky130_fd_pr__nfet_01v8[id]
+.include benches/startup_replica.sp
+
+.save v(vdd) v(vref) v(xbg.vbg) v(xbg.xcore.a) v(xbg.xstart.sense) v(xbg.o1) v(xbg.pbias) i(vidd)
+.save i(vrep_sup) i(vrep_pbias) i(vrep_ptat) i(vrep_kill)
 
 .control
 tran 0.2u 4m 0 2u
@@ -29,8 +29,8 @@ meas tran idd_a avg i(vidd) from=3.5m to=4m
 let idd_na = idd_a * 1e9
 echo "idd_na = $&idd_na"
 
-* start-up idle current, every path it has from vdd
-let startup = abs(@m.xbg.xstart.xmp1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbg.xstart.xmap.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbg.xstart.xmsw.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbg.xstart.xmi.msky130_fd_pr__nfet_01v8[id])
+* start-up idle current, from its replica
+let startup = abs(i(vrep_sup)) + abs(i(vrep_pbias)) + abs(i(vrep_ptat)) + abs(i(vrep_kill))
 meas tran startup_idle_a avg startup from=3.5m to=4m
 let startup_idle_na = startup_idle_a * 1e9
 echo "startup_idle_na = $&startup_idle_na"
@@ -38,8 +38,11 @@ echo "startup_idle_na = $&startup_idle_na"
 * waveforms for the settling measure
 let drop = v(xbg.vbg) - v(xbg.xcore.a)
 let sense = v(xbg.xstart.sense)
+let vbg = v(xbg.vbg)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat vdd vref drop sense
+wrdata settle.dat vdd vref drop sense vbg
+let o1 = v(xbg.o1)
+wrdata probe.dat vdd vbg sense o1
 .endc
 .end

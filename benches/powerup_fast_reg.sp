@@ -15,7 +15,8 @@ vidd vddr vdd 0
 * to that code's DC value, so that a load that never took shows as a jump.
 vsel sel 0 pwl(0 1 4m 1 4.001m 0)
 
-xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref por_n bandgap
+.include benches/enable_high.sp
+xbg vdd 0 0 en t0 t1 t2 t3 t4 t5 vref por_n bandgap
 xload vref 0 bench_load
 
 .save v(vdd) v(vref) v(xbg.vbg) v(xbg.xcore.a) v(xbg.xstart.sense) v(code) v(loaded) v(por_n) v(request_a) v(load_a)
@@ -26,11 +27,12 @@ meas tran code_vref_v avg v(vref) from=4.4m to=4.5m
 
 * waveforms for the settling measure, which reads them up to 4 ms
 let drop = v(xbg.vbg) - v(xbg.xcore.a)
+let vbg = v(xbg.vbg)
 let sense = v(xbg.xstart.sense)
 let code_loaded = v(loaded)
 let code_vref = 0 * time + code_vref_v
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat vdd vref drop sense code code_loaded code_vref
+wrdata settle.dat vdd vref drop sense vbg code code_loaded code_vref
 .endc
 .end

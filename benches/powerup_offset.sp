@@ -9,15 +9,17 @@ rsup sup vdd 10
 * core built from its leaves, 3 sigma of offset in series with the op-amp's A input
 * The offset lowers the push that VA - VB gives below the working point.
 vos ain a dc -3m
-xamp ain b vbg pbias vdd 0 0 bg_opamp
+xamp ain b vbg pbias o1 en en_n vdd 0 0 bg_opamp
 xres vbg a b c 0 bg_res
 xpnp a c 0 0 bg_pnp_array
 cwvbg vbg 0 60f
 
 * rest of the macro as in bandgap
-xstart vdd vbg pbias 0 0 bg_startup
+xstart vdd vbg pbias o1 ptat ptat_kill en en_n 0 0 bg_startup
 xtrim vbg t0 t1 t2 t3 t4 t5 vtap vdd 0 0 bg_trim
-xbuf vtap vref vref pbias vdd 0 0 bg_buffer
+xbuf vtap vref vref pbias en_n vdd 0 0 bg_buffer
+xpor vdd por_n ptat ptat_kill 0 0 bg_por
+.include benches/enable_high.sp
 cwtap vtap 0 50f
 cwref vref 0 100f
 xload vref 0 bench_load
@@ -31,9 +33,10 @@ tran 0.2u 4m 0 2u
 
 * waveforms for the settling measure
 let drop = v(vbg) - v(a)
+let vbg = v(vbg)
 let sense = v(xstart.sense)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat vdd vref drop sense
+wrdata settle.dat vdd vref drop sense vbg
 .endc
 .end

@@ -11,7 +11,8 @@ vidd vddr vdd 0
 
 .include benches/mid_code.sp
 
-xbg vdd 0 0 t0 t1 t2 t3 t4 t5 vref por_n bandgap
+.include benches/enable_high.sp
+xbg vdd 0 0 en t0 t1 t2 t3 t4 t5 vref por_n bandgap
 xload vref 0 bench_load
 
 .save v(vdd) v(vref) v(xbg.vbg) v(xbg.xcore.a) v(xbg.xstart.sense)
@@ -21,9 +22,10 @@ tran 0.2u 4m 0 2u
 
 * waveforms for the settling measure
 let drop = v(xbg.vbg) - v(xbg.xcore.a)
+let vbg = v(xbg.vbg)
 let sense = v(xbg.xstart.sense)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat vdd vref drop sense
+wrdata settle.dat vdd vref drop sense vbg
 .endc
 .end

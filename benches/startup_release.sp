@@ -6,7 +6,8 @@ xres top ra b c 0 bg_res
 vbranch ra a 0
 xpnp a c 0 0 bg_pnp_array
 
-* start-up alone on the op-amp's pbias diode, 4 units, its real load
+* start-up alone on the op-amp's pbias diode, 4 units, its real load, and fed by
+* the power-on reset's PTAT copy, with o1 held in the zero state
 .param vsupply=1.6
 vsweep vdds 0 {vsupply}
 vbgs vbgs 0 0
@@ -15,7 +16,9 @@ xd2 pbs pbs vdds vdds sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 
 xd3 pbs pbs vdds vdds sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xd4 pbs pbs vdds vdds sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 vinj pbs injected 0
-xstart vdds vbgs injected 0 0 bg_startup
+vo1s o1s 0 0
+xpors vdds pors ptats ptats_kill 0 0 bg_por
+xstart vdds vbgs injected o1s ptats ptats_kill vdds ens_n 0 0 bg_startup
 
 .control
 

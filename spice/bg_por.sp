@@ -1,16 +1,18 @@
 * Power-on reset
 
-.subckt bg_por vdd por_n vss vsub
+.subckt bg_por vdd por_n ptat ptat_kill vss vsub
 
 * current reference, nVT ln4 over 12 Mohm, about 4 nA at tt
-* W=2 L=4 units keep the pair in weak inversion, where ln4 holds
-xm1 nb nb vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2a pb nb nr vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2b pb nb nr vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2c pb nb nr vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2d pb nb nr vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W=6 L=12 units keep the pair in weak inversion, where ln4 holds. At 72 um2 a
+* device the pair and the PMOS mirror hold the current to about 2% sigma,
+* because the start-up's injection is a copy of it.
+xm1 nb nb vss vsub sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2a pb nb nr vsub sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2b pb nb nr vsub sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2c pb nb nr vsub sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2d pb nb nr vsub sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm4 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xr1 nr r1 vsub sky130_fd_pr__res_high_po w=0.35 l=1000
 xr2 r1 r2 vsub sky130_fd_pr__res_high_po w=0.35 l=1000
 xr3 r2 r3 vsub sky130_fd_pr__res_high_po w=0.35 l=1000
@@ -24,27 +26,35 @@ xr10 r9 r10 vsub sky130_fd_pr__res_high_po w=0.35 l=1000
 xr11 r10 r11 vsub sky130_fd_pr__res_high_po w=0.35 l=1000
 xr12 r11 vss vsub sky130_fd_pr__res_high_po w=0.35 l=1000
 
+* PTAT copies for the start-up, one unit for its injection, half a unit for its kill
+* Both are cut while the reference is dead, because st then pulls pb to ground
+* and each copy would pass microamps into the start-up.
+xcp copy_inj pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcs ptat st copy_inj vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xck copy_kill pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcks ptat_kill st copy_kill vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * start-up and dead-reference flag
 * st is high while the reference is dead. It pulls pb down, which turns on every
 * PMOS mirror and so holds y high, and it also clamps x and por_n low.
 * Only off-state leakage holds st high in DC, so the cap to vdd keeps it high on fast ramps.
 xsu st vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsd st nb vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsd st nb vss vsub sky130_fd_pr__nfet_01v8 w=1.26 l=12 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xsi pb st vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsc vdd st vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * supply detector, x one PMOS drop below vdd
 * half-size diode on half the reference current matches the reference's VSG
-xpd x x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xxs x nb vss vsub sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd x x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xxs x nb vss vsub sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xxk x st vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * comparator, y falls once x passes one NMOS VGS
 * The load is 8 mirror units while reset is asserted and 1 after release,
 * which gives 60 to 70 mV of hysteresis (nVT ln8).
-xc y x vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xla y pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlb pk pb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xc y x vss vsub sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xla y pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlb pk pb vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=12 ad=6.09 as=6.09 pd=42.58 ps=42.58
 xsw y z pk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ramp hold, y rides on vdd so that a fast ramp reads as reset

@@ -1,33 +1,43 @@
 * Bandgap start-up
 
-.subckt bg_startup vdd vbg pbias vss vsub
+.subckt bg_startup vdd vbg pbias o1 ptat ptat_kill en en_n vss vsub
 
-* VBG detector
-* The kill sits on a diode, so it needs one more VGS and lets go at 0.75 to 1.0 V of VBG.
-* A kill straight to vss let go at 0.5 V, where an opposing op-amp offset can park the core.
-xmp1 pu vbg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp2 det vbg pu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmk1 det vbg kl vsub sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmk2 kl kl vss vsub sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* enable inverter for the macro
+xenp en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenn en_n en vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* arm inverter, long NMOS leaks pA with det parked at 0.3 V
-xmap arm det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xman arm det vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* enable gate, lets the power-on reset's PTAT copy into the sense node
+xmen ptat en sense vsub sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sense current, (VDD - VGS) across six R1 units
-* The resistor matches R1, so the injected current follows the branch current
-* over the resistor corners and the temperature and moves only with VDD - VGS.
-xmsw sp arm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs1 sp ns1 vsub sky130_fd_pr__res_high_po w=0.35 l=97
-xrs2 ns1 ns2 vsub sky130_fd_pr__res_high_po w=0.35 l=97
-xrs3 ns2 ns3 vsub sky130_fd_pr__res_high_po w=0.35 l=97
-xrs4 ns3 ns4 vsub sky130_fd_pr__res_high_po w=0.35 l=97
-xrs5 ns4 ns5 vsub sky130_fd_pr__res_high_po w=0.35 l=97
-xrs6 ns5 sense vsub sky130_fd_pr__res_high_po w=0.35 l=97
-xmsn sense arm vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* M6 replica, a fourteenth of the second stage
+* It takes its share of the PTAT copy as M6 comes up, so the injection fades
+* while the pbias diode current stays put.
+xmr sense o1 vss vsub sky130_fd_pr__nfet_01v8 w=6.4 l=4 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
-* injector, 1:33 from the sense diode, at least 2 branch currents through the output mirror
-xmsd sense sense vss vsub sky130_fd_pr__nfet_01v8 w=33 l=1 ad=9.57 as=9.57 pd=66.58 ps=66.58
-xmi pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBG kill, two VGS up, on its own PTAT copy
+* The stack's current is mirrored four times onto the sense node, so the kill
+* holds the node at ground once VBG is up, whatever current the injection copy
+* carries while the reference recovers from a dip.
+xmkc ptat_kill en kd vsub sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmk1 kd vbg kl vsub sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmk2 kl kl vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmk3 sense kl vss vsub sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+
+* sense diode and injector, 1:14
+xmsd sense sense vss vsub sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi1 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi2 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi3 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi4 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi5 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi6 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi7 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi8 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi9 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi10 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi11 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi12 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi13 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi14 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends bg_startup

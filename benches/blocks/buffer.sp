@@ -4,5 +4,6 @@
 vsup vdd 0 dc 1.8
 vpb pbias 0 dc 1.2
 vin inp 0 dc 0.6 ac 1
-xbuf inp out out pbias vdd 0 0 bg_buffer
+ven_n en_n 0 dc 0
+xbuf inp out out pbias en_n vdd 0 0 bg_buffer
 xload out 0 bench_load
