@@ -11,8 +11,9 @@ import numpy as np
 
 COLUMNS = ("time", "vdd", "vref", "drop", "sense")
 START_COLUMNS = ("vbg",)
+ENABLE_COLUMNS = ("en",)
 REGISTER_COLUMNS = ("code", "code_loaded", "code_vref")
-MODES = ("ramp", "dip")
+MODES = ("ramp", "dip", "enable")
 
 BAND = 0.01
 EDGE = 0.01
@@ -60,6 +61,7 @@ def read_settle(path):
         raise SettleError(f"{path} is empty")
     names = tuple(name.lower() for name in lines[0].split())
     layouts = [COLUMNS + start + register for start in ((), START_COLUMNS) for register in ((), REGISTER_COLUMNS)]
+    layouts.append(COLUMNS + START_COLUMNS + ENABLE_COLUMNS)
     if names not in layouts:
         raise SettleError(f"{path} has columns {' '.join(names)}, expected {' '.join(COLUMNS)}, "
                           f"then {' '.join(START_COLUMNS)} for the start-up's releases, "
@@ -237,6 +239,77 @@ def count_releases(time, sense, vbg, start=None):
     return Releases(count, float(vbg[first_release:].min()), float(time[first_release]))
 
 
+@dataclass(frozen=True)
+class Wake:
+    seconds: float
+    reason: str | None
+    rise: float
+    target: float
+    releases: Releases
+
+
+def enable_edges(time, vdd, en):
+    """Times at which EN rises and falls through half the supply."""
+    # EN counts only while the supply is up, so that noise on a dead supply makes no edge
+    vdd = np.asarray(vdd, dtype=float)
+    level = np.asarray(en, dtype=float) - 0.5 * vdd
+    high = (level > 0) & (vdd > 0.5 * vdd.max())
+    rises, falls = [], []
+    for index in np.nonzero(high[1:] != high[:-1])[0]:
+        edge = crossing(time[index], time[index + 1], level[index], level[index + 1], 0.0)
+        (rises if high[index + 1] else falls).append(edge)
+    return rises, falls
+
+
+def measure_enable(time, vdd, vref, drop, sense, vbg, en):
+    """Settling after each rise of EN, against VREF just before EN next falls or the run ends."""
+    waves = [np.asarray(wave, dtype=float) for wave in (time, vdd, vref, drop, sense, vbg, en)]
+    time, vdd, vref, drop, sense, vbg, en = waves
+    if any(wave.ndim != 1 or wave.size != time.size for wave in waves) or time.size < 2:
+        raise SettleError("the waveforms must be one-dimensional, of equal length and at least two samples")
+    if not all(np.isfinite(wave).all() for wave in waves) or not (np.diff(time) > 0).all():
+        raise SettleError("the waveforms contain non-finite values, or time does not increase")
+    rises, falls = enable_edges(time, vdd, en)
+    if not rises:
+        raise SettleError("EN never rises")
+
+    wakes = []
+    for rise in rises:
+        # Close the window at the next fall of EN
+        later = [fall for fall in falls if fall > rise]
+        end = later[0] if later else float(time[-1])
+        last = int(np.searchsorted(time, end, side="left")) - 1
+        first = int(np.searchsorted(time, rise, side="right"))
+        if last <= first:
+            raise SettleError(f"EN rises at {rise * 1e3:.4g} ms and falls again before the next sample")
+        target = float(vref[last])
+        releases = count_releases(time[first:last + 1], sense[first:last + 1], vbg[first:last + 1])
+        length = float(time[last] - rise)
+
+        # Fail a dead or parked wake on its window length
+        faults = [core_fault(drop[last], sense[last], f"before {end * 1e3:.4g} ms"),
+                  window_fault(target, f"VREF before {end * 1e3:.4g} ms")]
+        faults = [fault for fault in faults if fault]
+        if faults:
+            wakes.append(Wake(length, "; ".join(faults), rise, target, releases))
+            continue
+
+        # Find the last band exit
+        tolerance = BAND * abs(target)
+        window_time = np.concatenate(([rise], time[first:last + 1]))
+        window_vref = np.concatenate(([np.interp(rise, time, vref)], vref[first:last + 1]))
+        outside = np.nonzero(np.abs(window_vref - target) > tolerance)[0]
+        if not outside.size:
+            wakes.append(Wake(0.0, None, rise, target, releases))
+            continue
+        exit_index = int(outside[-1])
+        edge = target + math.copysign(tolerance, window_vref[exit_index] - target)
+        leaves = crossing(window_time[exit_index], window_time[exit_index + 1],
+                          window_vref[exit_index], window_vref[exit_index + 1], edge)
+        wakes.append(Wake(leaves - rise, None, rise, target, releases))
+    return wakes
+
+
 def settle_time(time, vdd, vref, drop, sense, mode, **register):
     """Settling time in seconds and the reason for a failed run, or None."""
     result = measure(time, vdd, vref, drop, sense, mode, **register)
@@ -252,6 +325,8 @@ def main(argv=None):
 
     # Read and measure
     path = Path(args.dir) / "settle.dat"
+    if args.mode == "enable":
+        return report_enable(path)
     try:
         waves = read_settle(path)
         if args.end_ms is not None:
@@ -279,6 +354,31 @@ def main(argv=None):
     print(f"settle_ms = {result.seconds * 1e3:.6g}")
     if releases is not None:
         report_releases(releases)
+    return 0
+
+
+def report_enable(path):
+    try:
+        waves = read_settle(path)
+        if "en" not in waves:
+            raise SettleError(f"{path} has no en column, which enable mode needs")
+        wakes = measure_enable(*(waves[name] for name in COLUMNS + START_COLUMNS + ENABLE_COLUMNS))
+    except SettleError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+
+    # Report each wake, then the worst of them
+    for number, wake in enumerate(wakes, start=1):
+        print(f"settle: EN rise {number} at {wake.rise * 1e3:.4g} ms, VREF {wake.target:.5f} V, "
+              f"settled in {wake.seconds * 1e3:.4g} ms, {wake.releases.count} releases")
+        if wake.reason:
+            print(f"settle: failed, {wake.reason}")
+    lowest = [wake.releases.lowest_vbg for wake in wakes]
+    print(f"enable_rises = {len(wakes)}")
+    print(f"vref_peak_v = {float(waves['vref'].max()):.6g}")
+    print(f"settle_ms = {max(wake.seconds for wake in wakes) * 1e3:.6g}")
+    print(f"startup_releases = {max(wake.releases.count for wake in wakes)}")
+    print(f"vbg_after_release_v = {min(0.0 if value is None else value for value in lowest):.6g}")
     return 0
 
 
