@@ -1,4 +1,4 @@
-"""Trim register logic bench: the self-checking Icarus bench around the macro model."""
+"""Trim register logic bench: the self-checking Icarus bench around the macro and OTP models."""
 
 import argparse
 import os
@@ -9,7 +9,8 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ("tb/trim_reg_tb.sv", "tb/bandgap_model.sv", "tb/trim_reg_supply.sv", "rtl/trim_reg.sv")
+SOURCES = ("tb/trim_reg_tb.sv", "tb/bandgap_model.sv", "tb/otp_model.sv", "tb/trim_reg_supply.sv",
+           "rtl/trim_top.sv", "rtl/otp_read.sv", "rtl/trim_reg.sv")
 FIGURES = ("failures", "reset_unknowns")
 
 
@@ -53,7 +54,7 @@ def bench(folder):
     image = folder / "trim_reg_tb.vvp"
     image.unlink(missing_ok=True)
 
-    # Compile the bench, the model, the supply wrapper and the register
+    # Compile the bench, the models, the supply wrapper and the register with its OTP read path
     run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", image, *SOURCES], folder / "compile.log")
 
     # Run it and read its counts

@@ -9,8 +9,13 @@ module trim_reg_supply (
     input  logic       working,
     input  logic       load,
     input  logic [5:0] code_in,
+    output logic       otp_strobe,
+    output logic [3:0] otp_address,
+    input  logic [7:0] otp_data,
+    input  logic       otp_ready,
     output logic [5:0] trim,
-    output logic       request
+    output logic       request,
+    output logic       trim_error
 );
 
     logic clock_enable;
@@ -27,13 +32,18 @@ module trim_reg_supply (
     assign gated_clk   = clk & clock_enable;
     assign gated_por_n = por_n | !working;
 
-    trim_reg register (
-        .clk     (gated_clk),
-        .por_n   (gated_por_n),
-        .load    (load),
-        .code_in (code_in),
-        .trim    (trim),
-        .request (request)
+    trim_top top (
+        .clk         (gated_clk),
+        .por_n       (gated_por_n),
+        .load        (load),
+        .code_in     (code_in),
+        .otp_strobe  (otp_strobe),
+        .otp_address (otp_address),
+        .otp_data    (otp_data),
+        .otp_ready   (otp_ready),
+        .trim        (trim),
+        .request     (request),
+        .trim_error  (trim_error)
     );
 
     // Scramble the state below retention
@@ -45,12 +55,15 @@ module trim_reg_supply (
         return (inverse == 6'd32) ? 6'd33 : inverse;
     endfunction
 
-    // The release stages come up out of reset, the worst case, so that only
-    // the POR can bring the code back.
+    // The release stages come up out of reset and the read path comes up done
+    // with trim_error set, the worst case, so that only the POR can bring the
+    // code back and clear the flag.
     always @(negedge retained) begin
-        register.trim         = scrambled(register.trim);
-        register.request      = 1'b0;
-        register.release_sync = 2'b11;
+        top.register.trim         = scrambled(top.register.trim);
+        top.register.request      = 1'b0;
+        top.register.release_sync = 2'b11;
+        top.reader.done           = 1'b1;
+        top.reader.trim_error     = 1'b1;
     end
 
 endmodule
