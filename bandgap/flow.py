@@ -1,4 +1,4 @@
-"""Trim register flow bench: the stock OpenROAD flow, then timing of the routed design."""
+"""Trim register flow bench: the stock OpenROAD flow on the register with its OTP read path, then timing of the routed design."""
 
 import argparse
 import os

@@ -1,14 +1,16 @@
-# Trim register flow settings
+# Trim register and OTP read path flow settings
 
-export DESIGN_NAME     = trim_reg
-export DESIGN_NICKNAME = trim_reg
+export DESIGN_NAME     = trim_top
+export DESIGN_NICKNAME = trim_top
 export PLATFORM        = sky130hd
 
 export PROJECT_HOME := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
-export VERILOG_FILES      = $(PROJECT_HOME)/rtl/trim_reg.sv
+export VERILOG_FILES      = $(PROJECT_HOME)/rtl/trim_top.sv \
+                            $(PROJECT_HOME)/rtl/otp_read.sv \
+                            $(PROJECT_HOME)/rtl/trim_reg.sv
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE           = $(PROJECT_HOME)/flow/trim_reg.sdc
+export SDC_FILE           = $(PROJECT_HOME)/flow/trim_top.sdc
 
 # Repair at both corners
 export SKY130_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

@@ -1,4 +1,4 @@
-# Routed trim register timing
+# Routed trim register and OTP read path timing
 
 # Load both corners and the routed design
 define_corners slow fast

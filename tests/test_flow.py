@@ -30,9 +30,9 @@ violation type: Metal Spacing
 
 
 def test_reads_settings():
-    text = "make[1]: Entering directory\nRESULTS_DIR: ./results/sky130hd/trim_reg/base\nSDC_FILE: /p/flow/trim_reg.sdc\n"
+    text = "make[1]: Entering directory\nRESULTS_DIR: ./results/sky130hd/trim_top/base\nSDC_FILE: /p/flow/trim_top.sdc\n"
     assert read_settings(text, ("RESULTS_DIR", "SDC_FILE")) == {
-        "RESULTS_DIR": "./results/sky130hd/trim_reg/base", "SDC_FILE": "/p/flow/trim_reg.sdc"}
+        "RESULTS_DIR": "./results/sky130hd/trim_top/base", "SDC_FILE": "/p/flow/trim_top.sdc"}
 
 
 def test_refuses_an_empty_setting():
