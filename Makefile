@@ -38,7 +38,7 @@ gmid:
 
 # trim register image for d_cosim in the register benches
 COSIM := build/cosim/trim_reg_cosim.vvp
-COSIM_SOURCES := benches/trim_reg_cosim.sv tb/trim_reg_supply.sv rtl/trim_reg.sv
+COSIM_SOURCES := benches/trim_reg_cosim.sv tb/otp_model.sv tb/trim_reg_supply.sv rtl/trim_top.sv rtl/otp_read.sv rtl/trim_reg.sv
 $(COSIM): $(COSIM_SOURCES)
 	@mkdir -p build/cosim
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $(COSIM_SOURCES)

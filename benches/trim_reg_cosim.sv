@@ -13,36 +13,49 @@ module trim_reg_cosim (
     output logic       load
 );
 
-    localparam logic [2:0] LOAD_EDGE = 3'd3;
+    localparam logic [3:0] TRIM_ADDRESS   = 4'd0;
+    localparam logic [3:0] ACCESS_PERIODS = 4'd2;
 
-    logic [2:0] edges   = 3'd0;
-    logic [5:0] code_in = 6'd0;
+    logic       otp_strobe;
+    logic [3:0] otp_address;
+    logic [7:0] otp_data;
+    logic       otp_ready;
+    logic [7:0] trim_word;
+    logic       trim_error;
 
-    initial load = 1'b0;
+    // Program the deck's code with odd parity
+    assign trim_word = {~^{1'b1, code}, 1'b1, code};
 
+    // The controller never loads, so that only the OTP read path brings the code
     trim_reg_supply register (
-        .clk      (clk),
-        .por_n    (por_n),
-        .retained (retained),
-        .working  (working),
-        .load     (load),
-        .code_in  (code_in),
-        .trim     (trim),
-        .request  (request)
+        .clk         (clk),
+        .por_n       (por_n),
+        .retained    (retained),
+        .working     (working),
+        .load        (1'b0),
+        .code_in     (6'd0),
+        .otp_strobe  (otp_strobe),
+        .otp_address (otp_address),
+        .otp_data    (otp_data),
+        .otp_ready   (otp_ready),
+        .trim        (trim),
+        .request     (request),
+        .trim_error  (trim_error)
     );
 
-    // Answer each request on its fourth edge
-    // The controller counts the edges that see request high and drives load
-    // from the third, so that the register takes code on the fourth.
-    always_ff @(posedge clk) begin
-        if (request !== 1'b1) begin
-            edges <= 3'd0;
-            load  <= 1'b0;
-        end else begin
-            if (edges != 3'd7) edges <= edges + 3'd1;
-            load <= (edges + 3'd1 == LOAD_EDGE);
-            if (edges + 3'd1 == LOAD_EDGE) code_in <= code;
-        end
-    end
+    // Answer at the longest access time
+    otp_model #(
+        .TRIM_ADDRESS (TRIM_ADDRESS)
+    ) otp (
+        .clk            (clk),
+        .strobe         (otp_strobe),
+        .address        (otp_address),
+        .trim_word      (trim_word),
+        .access_periods (ACCESS_PERIODS),
+        .ready          (otp_ready),
+        .data           (otp_data)
+    );
+
+    assign load = register.top.register_load;
 
 endmodule
