@@ -23,6 +23,9 @@ module trim_reg_tb;
     // The controller's longest wait from request to load
     localparam real MAX_ANSWER_NS = 122.0e3;
 
+    // Every case together takes 7.5 ms
+    localparam real BENCH_LIMIT_NS = 20.0e6;
+
     logic       clk = 1'b0;
     real        vdd = 0.0;
     logic       retained;
@@ -298,6 +301,21 @@ module trim_reg_tb;
         check_strobes(name, 2);
     endtask
 
+    task automatic report;
+        $display("failures = %0d", failures);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $finish;
+    endtask
+
+    // Stop a bench that waits forever
+    // A strobe or reset release that never comes would otherwise hang the run,
+    // so the bench counts it as a failure and ends.
+    initial begin
+        #(BENCH_LIMIT_NS);
+        check("bench ends within 20 ms", 1'b0);
+        report;
+    end
+
     initial begin
         $timeformat(-6, 1, " us", 0);
 
@@ -365,9 +383,7 @@ module trim_reg_tb;
         ramp(VDD_NOMINAL, 10.0e3);
         reset_during_read("reset during read", CONTROLLER_CODE, 3);
 
-        $display("failures = %0d", failures);
-        $display("reset_unknowns = %0d", reset_unknowns);
-        $finish;
+        report;
     end
 
 endmodule
