@@ -1,16 +1,23 @@
 """Logic bench tests."""
 
+import re
 import shutil
 
 import pytest
 
 from bandgap.logic import LogicError, bench, read_figures
 
-BENCH_END = """pass reload: code held
+BENCH_END = """reset during read: request to load 91.55 us
+pass reset during read: answered within 122 us
+reset during read: 2 strobes
+pass reset during read: one strobe per reset
 failures = 0
 reset_unknowns = 0
-trim_reg_tb.sv:168: $finish called at 1693726579 (1ps)
+tb/trim_reg_tb.sv:307: $finish called at 7492066399 (1ps)
 """
+
+OTP_CASES = {"programmed", "reload", "blank", "parity error", "ready at its bound",
+             "ready past its bound", "reset during read"}
 
 
 def test_reads_both_counts():
@@ -40,3 +47,9 @@ def test_refuses_missing_or_bad_counts(text):
 def test_bench_passes(tmp_path):
     print("running the trim register bench")
     assert bench(tmp_path) == {"failures": 0, "reset_unknowns": 0}
+
+    # Every OTP case answers request within the controller's 122 us
+    log = (tmp_path / "trim_reg_tb.log").read_text()
+    answers = dict(re.findall(r"^(.+): request to (?:load|trim_error) (\S+) us$", log, re.M))
+    assert set(answers) == OTP_CASES
+    assert all(float(value) <= 122.0 for value in answers.values())
