@@ -26,7 +26,9 @@ module trim_reg_cosim (
     // Program the deck's code with odd parity
     assign trim_word = {~^{1'b1, code}, 1'b1, code};
 
-    // The controller never loads, so that only the OTP read path brings the code
+    // Tie off the controller's load
+    // Only the OTP read path can then bring the code back, so that a read that
+    // fails shows in the deck as a register left at 32.
     trim_reg_supply register (
         .clk         (clk),
         .por_n       (por_n),
@@ -56,6 +58,7 @@ module trim_reg_cosim (
         .data           (otp_data)
     );
 
+    // Show the register's load to the deck
     assign load = register.top.register_load;
 
 endmodule

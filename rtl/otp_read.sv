@@ -36,6 +36,7 @@ module otp_read #(
     assign otp_address = TRIM_ADDRESS;
 
     // Check the flag and odd parity
+    // Odd parity fails a word that reads all ones as well as a blank one.
     assign word_good = otp_data[6] && (^otp_data);
     assign load      = reading && otp_ready && word_good;
     assign code_in   = otp_data[5:0];

@@ -23,7 +23,7 @@ module trim_reg_tb;
     // The controller's longest wait from request to load
     localparam real MAX_ANSWER_NS = 122.0e3;
 
-    // Every case together takes 7.5 ms
+    // Longest run, well past the 7.5 ms of every case
     localparam real BENCH_LIMIT_NS = 20.0e6;
 
     logic       clk = 1'b0;
@@ -171,8 +171,7 @@ module trim_reg_tb;
         code_in = 6'd0;
     endtask
 
-    // Odd parity over all eight bits, so that neither an all-zero nor an
-    // all-one word passes
+    // Encode a programmed word with odd parity
     function automatic logic [7:0] programmed(input logic [5:0] code);
         return {~^{1'b1, code}, 1'b1, code};
     endfunction
