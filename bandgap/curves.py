@@ -191,8 +191,8 @@ def read_transient(folder):
         waves = read_settle(path)
     except SettleError as error:
         raise CurveError(str(error)) from None
-    time, vdd, vref = waves[:3]
-    code = waves[5] if len(waves) > 5 else None
+    time, vdd, vref = waves["time"], waves["vdd"], waves["vref"]
+    code = waves.get("code")
     if not all(np.isfinite(wave).all() for wave in (time, vdd, vref)):
         raise CurveError(f"{path} holds values that are not finite")
     increasing(path, time, "time")
