@@ -2,6 +2,7 @@ por_trip: trip, release and current of the power-on reset
 .include spice/bg_por.sp
 
 * one standard-cell input and 10 fF of wire on each output
+* The start-up's two PTAT lines are left open, so their copies carry no current.
 .subckt por_load in vdd vss
 xlp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xln out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -11,22 +12,22 @@ cwire in vss 10f
 * slow triangle, 0 to vdd over 2 ms, held 1 ms, back to 0 over 2 ms
 vtri tri 0 pwl(0 0 2m {vdd} 3m {vdd} 5m 0)
 vitri tri vdds 0
-xslow vdds pors 0 0 bg_por
+xslow vdds pors pors_ptat pors_kill 0 0 bg_por
 xls pors vdds 0 por_load
 
 * 10 us ramp from 10 us
 vfast vddf 0 pwl(0 0 10u 0 20u {vdd})
-xfast vddf porf 0 0 bg_por
+xfast vddf porf porf_ptat porf_kill 0 0 bg_por
 xlf porf vddf 0 por_load
 
 * 1 ms ramp
 vramp vddr 0 pwl(0 0 1m {vdd})
-xramp vddr porr 0 0 bg_por
+xramp vddr porr porr_ptat porr_kill 0 0 bg_por
 xlr porr vddr 0 por_load
 
 * dip from 1.8 V to 0.3 V for 50 us with 10 us edges, at 2 ms
 vdip vddd 0 pwl(0 0 10u 0 20u 1.8 2m 1.8 2.01m 0.3 2.06m 0.3 2.07m 1.8)
-xdip vddd pord 0 0 bg_por
+xdip vddd pord pord_ptat pord_kill 0 0 bg_por
 xld pord vddd 0 por_load
 
 * output against half the supply, 50 mV up so that a dead supply reads as reset

@@ -17,7 +17,7 @@ xload vref 0 bench_load
 
 .include benches/startup_replica.sp
 
-.save v(vdd) v(vref) v(xbg.vbg) v(xbg.xcore.a) v(xbg.xstart.sense) v(xbg.o1) v(xbg.pbias) i(vidd)
+.save v(vdd) v(vref) v(xbg.vbg) v(xbg.xcore.a) v(xbg.xstart.sense) i(vidd)
 .save i(vrep_sup) i(vrep_pbias) i(vrep_ptat) i(vrep_kill)
 
 .control
@@ -42,7 +42,5 @@ let vbg = v(xbg.vbg)
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat vdd vref drop sense vbg
-let o1 = v(xbg.o1)
-wrdata probe.dat vdd vbg sense o1
 .endc
 .end

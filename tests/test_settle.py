@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bandgap.settle import SettleError, main, measure, settle_time
+from bandgap.settle import SettleError, count_releases, main, measure, measure_enable, settle_time
 
 ROOT = Path(__file__).resolve().parents[1]
 STEP = 1e-6
@@ -363,3 +363,139 @@ def test_cli_reads_up_to_the_end_time(tmp_path):
     assert "failed" in whole.stdout
     beyond = subprocess.run(args + ["--end-ms", "10"], cwd=ROOT, capture_output=True, text=True)
     assert beyond.returncode != 0
+
+
+def chatter_run(cycles, stop=1e-3):
+    """A sense node that arms and releases the given number of times, VBG dipping after each release."""
+    time = grid(stop)
+    sense = np.zeros_like(time)
+    vbg = np.full_like(time, 1.23)
+    for cycle in range(cycles):
+        arm, release = 0.1e-3 + cycle * 0.2e-3, 0.2e-3 + cycle * 0.2e-3
+        sense[(time >= arm) & (time < release)] = 0.35
+        vbg[(time >= arm) & (time < release)] = 0.9
+        vbg[(time >= release) & (time < release + 20e-6)] = 0.8 - 0.1 * cycle
+    return time, sense, vbg
+
+
+@pytest.mark.parametrize("cycles", [0, 1, 3])
+def test_release_count_known_answer(cycles):
+    releases = count_releases(*chatter_run(cycles))
+    print(f"{cycles} cycles: {releases}")
+    assert releases.count == cycles
+    if cycles:
+        assert releases.first == pytest.approx(0.2e-3, abs=STEP)
+        assert releases.lowest_vbg == pytest.approx(0.8 - 0.1 * (cycles - 1))
+    else:
+        assert releases.first is None and releases.lowest_vbg is None
+
+
+def test_release_needs_the_node_armed_again():
+    time, sense, vbg = chatter_run(1)
+    # A wobble below the armed level after the release is no second release
+    sense[(time > 0.5e-3) & (time < 0.6e-3)] = 0.15
+    assert count_releases(time, sense, vbg).count == 1
+
+
+def test_release_count_from_the_start_time():
+    time, sense, vbg = chatter_run(3)
+    assert count_releases(time, sense, vbg, start=0.45e-3).count == 1
+
+
+@pytest.mark.parametrize("bad", ["length", "nan", "order"])
+def test_release_count_refuses_bad_waves(bad):
+    time, sense, vbg = chatter_run(1)
+    if bad == "length":
+        vbg = vbg[:-1]
+    elif bad == "nan":
+        sense[5] = math.nan
+    else:
+        time = time[::-1]
+    with pytest.raises(SettleError):
+        count_releases(time, sense, vbg)
+
+
+def test_cli_prints_releases_with_the_vbg_column(tmp_path):
+    time, vdd, vref, drop, sense = ramp_run()
+    sense = np.where((time > 0.12e-3) & (time < 0.3e-3), 0.35, 0.0)
+    vbg = np.where(time < 0.3e-3, 0.9, 1.23)
+    write_dat(tmp_path / "settle.dat", (time, vdd, vref, drop, sense, vbg),
+              names=("time", "vdd", "vref", "drop", "sense", "vbg"))
+    found = figures(run_cli(tmp_path, "ramp").stdout)
+    assert found["startup_releases"] == 1
+    assert found["vbg_after_release_v"] == pytest.approx(1.23)
+
+
+def enable_run(first_tau=0.3e-3, second_tau=0.1e-3, stop=6e-3):
+    """EN low to 1 ms, high, low for 10 us from 3.5 ms; VREF settles after each rise."""
+    rise1, fall, rise2 = 1e-3, 3.5e-3, 3.51e-3
+    edge = 1e-9
+    time = grid(stop, rise1 - edge, rise1, fall, fall + edge, rise2 - edge, rise2)
+    vdd = pwl(time, [(0, 0), (50e-6, 0), (60e-6, 1.8), (stop, 1.8)])
+    level = pwl(time, [(0, 0), (rise1 - edge, 0), (rise1, 1), (fall, 1), (fall + edge, 0),
+                       (rise2 - edge, 0), (rise2, 1), (stop, 1)])
+    en = level * vdd
+    high = level > 0.5
+    vref = np.zeros_like(time)
+    first = (time >= rise1) & (time <= fall + edge)
+    vref[first] = 0.6 * (1 - np.exp(-(time[first] - rise1) / first_tau))
+    vref[(time > fall + edge) & (time < rise2)] = 0.3
+    second = time >= rise2
+    vref[second] = 0.6 - 0.3 * np.exp(-(time[second] - rise2) / second_tau)
+    sense = np.where((time >= rise1) & (time < rise1 + 0.2e-3), 0.35, 0.0)
+    vbg = np.where(high, 1.23, 0.0)
+    drop = np.where(high, 0.6, 0.0)
+    return time, vdd, vref, drop, sense, vbg, en
+
+
+def enable_expected(first_tau=0.3e-3, second_tau=0.1e-3):
+    """Exact band exits of enable_run, each against VREF at the end of its own window."""
+    first_end = 3.5e-3 - 1e-3
+    target = 0.6 * (1 - math.exp(-first_end / first_tau))
+    first = -first_tau * math.log(math.exp(-first_end / first_tau) + 0.01 * target / 0.6)
+    second_end = 6e-3 - STEP - 3.51e-3
+    target = 0.6 - 0.3 * math.exp(-second_end / second_tau)
+    second = -second_tau * math.log(math.exp(-second_end / second_tau) + 0.01 * target / 0.3)
+    return first, second
+
+
+def test_enable_known_answer():
+    wakes = measure_enable(*enable_run())
+    print(f"enable: {wakes}")
+    assert len(wakes) == 2
+    for wake, expected in zip(wakes, enable_expected()):
+        assert wake.seconds == pytest.approx(expected, rel=1e-3)
+    assert [wake.releases.count for wake in wakes] == [1, 0]
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_enable_worst_wake_in_either_order(tmp_path, slow):
+    taus = [0.1e-3, 0.1e-3]
+    taus[slow] = 0.4e-3
+    write_dat(tmp_path / "settle.dat", enable_run(*taus),
+              names=("time", "vdd", "vref", "drop", "sense", "vbg", "en"))
+    found = figures(run_cli(tmp_path, "enable").stdout)
+    assert found["settle_ms"] == pytest.approx(max(enable_expected(*taus)) * 1e3, rel=1e-3)
+    assert found["enable_rises"] == 2
+
+
+def test_enable_dead_wake_reads_its_window(tmp_path):
+    time, vdd, vref, drop, sense, vbg, en = enable_run()
+    drop = np.where(time > 3.51e-3, 0.2, drop)
+    wakes = measure_enable(time, vdd, vref, drop, sense, vbg, en)
+    assert wakes[1].reason and "core check" in wakes[1].reason
+    assert wakes[1].seconds == pytest.approx(6e-3 - 3.51e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["no en column", "never rises"])
+def test_enable_refuses_bad_files(tmp_path, case):
+    columns = list(enable_run())
+    names = ("time", "vdd", "vref", "drop", "sense", "vbg", "en")
+    if case == "no en column":
+        columns, names = columns[:6], names[:6]
+    else:
+        columns[6] = np.zeros_like(columns[0])
+    write_dat(tmp_path / "settle.dat", columns, names=names)
+    run = run_cli(tmp_path, "enable")
+    assert run.returncode != 0
+    assert "settle_ms" not in run.stdout
