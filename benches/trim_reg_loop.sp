@@ -1,6 +1,6 @@
 * Trim register in the loop, through d_cosim in Icarus
 
-* The bench's controller answers each request with this code, far from 32
+* The OTP model is programmed with this code, far from 32
 .param code_loaded = 13
 .param bit0 = {floor(code_loaded / 1) - 2 * floor(code_loaded / 2)}
 .param bit1 = {floor(code_loaded / 2) - 2 * floor(code_loaded / 4)}
@@ -30,7 +30,7 @@ aret [vdd] [retained] retention_in
 awork [vdd] [working] working_in
 .model working_in adc_bridge(in_low={v_working} in_high={v_working})
 
-* controller's answer
+* code programmed in the OTP model
 vc5 c5_a 0 {bit5}
 vc4 c4_a 0 {bit4}
 vc3 c3_a 0 {bit3}
@@ -39,7 +39,7 @@ vc1 c1_a 0 {bit1}
 vc0 c0_a 0 {bit0}
 acode [c5_a c4_a c3_a c2_a c1_a c0_a] [c5 c4 c3 c2 c1 c0] logic_in
 
-* register, its supply model and the controller
+* register, its OTP read path, its supply model and the OTP model
 adut [clk por_d retained working c5 c4 c3 c2 c1 c0] [r5 r4 r3 r2 r1 r0 request load] trim_register
 .model trim_register d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/trim_reg_cosim.vvp"]
 aout [r5 r4 r3 r2 r1 r0 request load] [r5_a r4_a r3_a r2_a r1_a r0_a request_a load_a] logic_out

@@ -132,7 +132,7 @@ The first transistor-level circuit was read as a circuit, from its netlists, fig
      - The start-up row holds only 100 nA or more, while the injection must be two to three times the branch current. The first start-up gave 2.34 to 5.79 times.
      - medium
      - Rows on the ratio of injected current to branch current at both supply limits. The sense current is now VDD less one VGS across six R1 units.
-     - startup_ratio_low: at least 2.03 (ss_cold), met. startup_ratio_high: 3.58 at ff_hot and 1.95 V, missed after three designs (design note "Start-up injection outside two to three branch currents"), listed in signoff/pending.
+     - startup_ratio_low: at least 2.03 (ss_cold), met. startup_ratio_high: 3.58 at ff_hot and 1.95 V, missed after three designs and a fourth, and met by the fifth design (design note "Start-up injection and its hand-over to the loop", and finding 20 below).
    * - 5
      - The first lines of the start-up fault patch claim that startup_10us fails, which the runs do not show.
      - low
@@ -208,6 +208,66 @@ The plan for the trim register, the power-on reset and the reload was read again
      - medium
      - The testbench fails unless the register reads the loaded code before the dip and at the end, and VREF before the dip lies within one step of that code's DC value, which the same run reads with the code from sources for its last 0.5 ms.
      - supply_dip itself, and tests/faults/cosim_code_reversed.patch, which feeds the controller's code into d_cosim in reversed bit order: the register loads 44 instead of 13 and startup_dip fails, 4 ms at every corner (CI run of commit adb1f6c). tests/test_settle.py covers a register that never took, before the dip and at the end, and VREF 1.7 and 2.0 mV from the code's value.
+
+Review of the fifth start-up, the enable pin, the OTP read path and the drawn macro
+----------------------------------------------------------------------------------
+
+The built circuit was read again, with the start-up's node waveforms after a 10 us ramp at tt, which showed 59 fire-release cycles while o1 charged at about 6 nA into 5 pF. A separate reader then hunted faults in the plan for the fifth start-up, the enable pin, the OTP read path and the drawn macro. Findings are numbered on from the plan's own review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 17
+     - While the injector sinks r branch currents' worth from pbias, the loop holds VA = VB with M6 at (3.06 - r)/3.06 of its current. Any abrupt release steps the output down, VBG falls and the start-up fires again.
+     - high
+     - The injector mirrors the PTAT copy less what a replica of M6 takes from the sense diode, so the pbias diode current holds while M6 comes up. The VBG kill limits VBG softly and gets its own copy.
+     - Every power-up, dip and enable testbench prints startup_releases and vbg_after_release_v. The rows startup_releases_fast, _slow, _dip, _offset and _enable read one release at every corner, and the five crossings read the same (runs/crossings.txt).
+   * - 18
+     - Drawing bg_startup and bg_opstage renumbers the devices that powerup_fast and opamp_gmid read by name.
+     - high
+     - startup_idle comes from a second bg_startup on its own supply with VBG, pbias, o1 and both PTAT lines held at the running macro's (benches/startup_replica.sp). gm/ID comes from a second bg_opstage held at the running o1, pbias, tail and VBG, stepped by 1 mV.
+     - No bench reads a device of bg_startup or bg_opstage by name. startup_idle reads 6.2, 5.0 and 8.2 nA and opamp_weak_inversion 22.3, 22.6 and 21.4 per volt at tt, ss_cold and ff_hot (sign-off run of commit 1710779, schematic with the extracted core). The same gm/ID as the named devices of the earlier netlist. Both blocks are still schematics, so the run with them drawn has not been made.
+   * - 19
+     - A fault patch on a schematic no longer reaches a bench once that block is simulated from its GDS.
+     - high
+     - A fault in a drawn block patches its layout script too, and its entry rebuilds the layout.
+     - Not run yet. The start-up and power-on reset are still schematics, and their faults patch the schematic only. Both start-up faults are rewritten for the fifth design and caught: startup_kill_on_vdd fails startup_10us and startup_ratio_low, startup_enable_on_vdd fails enable_off_current (77 nA against 20 at tt).
+   * - 20
+     - With the fourth design's small devices, mismatch alone spreads the injection ratio by about 12% sigma.
+     - medium
+     - The reference devices of bg_por at 72 um2, every L=4 device of bg_por scaled with them, the copy one unit of the reference's PMOS, the sense diode and injector of W=4 L=8 units.
+     - startup_ratio_low and startup_ratio_high with 30 samples at every corner: 2.17 to 2.70 over 90 samples (sign-off run of commit 1710779). The five crossings are in runs/crossings.txt.
+   * - 21
+     - A registered OTP read takes four periods of 32.768 kHz, past 122 us, and a ready that never comes leaves mid code with no flag.
+     - medium
+     - otp_read drives the strobe from request and load from ready and the parity check with no register between, and raises trim_error when ready does not come within two periods.
+     - logic_bench times request to load in every OTP case: 61.0 us with a one-period OTP, 91.6 us with ready at its bound of two periods, and trim_error at 91.6 us with ready past it. It fails past 122 us.
+   * - 22
+     - A blank or corrupt word never loads, so an OTP read that answers every request re-reads the OTP for the life of the part.
+     - low
+     - A done flag that only por_n clears.
+     - logic_bench counts one strobe in the blank and parity cases, still one after a direct load by the controller, and one per reset when a reset falls during the read. tests/faults/otp_parity_ignored.patch, which ignores the parity bit, fails logic_bench with 4 failures.
+   * - 23
+     - Listing the drawn top hides the leaves' layouts, so the model and trimmed benches would drop to schematic leaves, and the loop benches must break joins that are metal in the top.
+     - low
+     - The model and trimmed benches instantiate the listed macro, the loop benches stay on the levels.
+     - Not run yet, because the top cell is not drawn (signoff/pending).
+   * - 24
+     - The first work order held the fifth start-up, the enable pin and five layouts, three of them waiting on the start-up.
+     - low
+     - Split into the start-up, enable pin, op-amp stage and OTP read path first, every leaf drawn second, the top cell third.
+     - The first part is built. The leaves and the top cell stand in signoff/pending.
+   * - 25
+     - Over 100 samples a corner the trimmed bench gave up on one DC point in about 1% of samples at ss_cold and ff_hot, and read 1000 mV for a sample whose transient settles within 0.5 mV of 0.600 V.
+     - medium
+     - TRIMMED_FIX
+     - TRIMMED_RUN
 
 Open question of the plan
 -------------------------

@@ -1,27 +1,27 @@
 # ilmtrimbandgap
 
-A trimmed sub-microamp bandgap reference for SKY130 with 1.8 V MOS. It gives VREF = 0.600 V within 1% from 0 to 70 C after one trim at 27 C, runs from a storage capacitor held at 1.6 to 1.95 V, and draws 460 nA at typical, power-on reset included (powerup_fast in the CI run below, on the extracted core). It feeds the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip, and ships as a hard macro with its production trim procedure, a Python error model, and a small trim register with a power-on reset that reloads the trimmed code after every supply dip. The user guide is doc/datasheet.md.
+A trimmed sub-microamp bandgap reference for SKY130 with 1.8 V MOS. It gives VREF = 0.600 V within 1% from 0 to 70 C after one trim at 27 C, runs from a storage capacitor held at 1.6 to 1.95 V, and draws 460 nA at typical, power-on reset included (powerup_fast in the CI run below, on the extracted core). It feeds the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip, and ships as a hard macro with its production trim procedure, a Python error model, and a small trim register with a power-on reset and an OTP read path that reload the trimmed code after every supply dip. An enable pin turns everything but the power-on reset off. The user guide is doc/datasheet.md.
 
-The core is a resistor-loaded Kuijk bandgap with an 8:1 pnp_05v5 array and res_high_po resistors at about 93 nA a branch at typical (VT ln 8 over the 585 kOhm of R1, a hand figure from the kit's resistor model). A two-stage op-amp whose every device runs in weak inversion forces the two core nodes equal; its loop is compensated by 5 pF from the first stage's output o1 to ground, so that pbias follows VDD in a ramp and in ripple. A 12.5 MOhm ladder divides VBG down to 64 taps near 0.6 V, a 6-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. The op-amp tail, the buffer tail and the start-up all act on one gate line, pbias, so every current follows the core's and one start-up frees them all from the zero-current state.
+The core is a resistor-loaded Kuijk bandgap with an 8:1 pnp_05v5 array and res_high_po resistors at about 93 nA a branch at typical (VT ln 8 over the 585 kOhm of R1, a hand figure from the kit's resistor model). A two-stage op-amp whose every device runs in weak inversion forces the two core nodes equal; its loop is compensated by 5 pF from the first stage's output o1 to ground, so that pbias follows VDD in a ramp and in ripple. A 12.5 MOhm ladder divides VBG down to 64 taps near 0.6 V, a 6-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. The op-amp tail, the buffer tail and the start-up all act on one gate line, pbias, so every current follows the core's and one start-up frees them all from the zero-current state. The start-up injects a copy of the power-on reset's PTAT current and hands it over to the op-amp's second stage as that stage comes up.
 
 ```
  VDD ──┬──────────────┬───────────────────┬─────────────────┐
        │              │                   │                 │
    ┌───┴────┐    ┌────┴──────────┐   ┌────┴─────┐      ┌────┴─────┐
    │startup ├─►  │ bg_opamp      │   │ bg_trim  │      │bg_buffer │
-   │senses  │pbias (2-stage,    ├─► │ ladder + ├─vtap─►  5T OTA  ├──► VREF 0.600 V
-   │VBG     │    │ weak inv.)    │vbg│ 64:1 tree│      │ unity    │   (LDO pair, BOR, 5 pF)
-   └───▲────┘    │ *bg_inpair    │   └────▲─────┘      └──────────┘
-       │         │  o1 ──┤├── VSS│        │ TRIM[5:0]
-       │         │      5 pF     │
-       │         └─▲───────▲─────┘
-       │ vbg kills │ A     │ B
-       │     ┌─────┴───────┴──────┐        │
-       └─────┤ *bg_res: R2a R1 R2b│  ┌─────┴──────────────────────────┐
-             │ *bg_pnp_array 1:8  │  │ trim_reg (RTL, hardened apart) │◄── clk load code_in
-             └────────────────────┘  └─────▲─────────────────────┬────┘
-                                           │ por_n               └──► request
- VDD ──► bg_por (senses VDD alone) ────────┴──────────────────────────► POR_N
+   │PTAT    │pbias│ *bg_inpair   ├─► │ ladder + ├─vtap─►  5T OTA  ├──► VREF 0.600 V
+   │copy    │    │ bg_opstage    │vbg│ 64:1 tree│      │ unity    │   (LDO pair, BOR, 5 pF)
+   └─▲──▲───┘    │  o1 ──┤├── VSS│   └────▲─────┘      └──────────┘
+     │  │  o1    │      5 pF     │        │ TRIM[5:0]
+     │  └────────┴─▲───────▲─────┘        │
+     │ vbg kills   │ A     │ B            │
+     │       ┌─────┴───────┴──────┐  ┌────┴───────────────────────────┐
+     │       │ *bg_res: R2a R1 R2b│  │ trim_top: trim_reg + otp_read  │◄── clk load code_in
+     │       │ *bg_pnp_array 1:8  │  │ (RTL, hardened apart)          │◄─► OTP read port
+     │       └────────────────────┘  └─────▲──────────────────────────┘──► trim_error
+     │ PTAT copies                         │ por_n
+ VDD ┴─► bg_por (senses VDD alone) ────────┴──────────────────────────► POR_N
+ EN ──► every branch off when low, except bg_por
  VSS (core ground)                     VSUB (substrate, PNP collectors, p-taps, guard rings)
  * drawn by gdstk scripts in layout/, simulated extracted in every bench
 ```
@@ -34,22 +34,28 @@ The core is a resistor-loaded Kuijk bandgap with an 8:1 pnp_05v5 array and res_h
 | VSUB | ground | 0 V | Substrate: PNP collectors, NMOS and resistor bodies |
 | t0 to t5 | input | CMOS, VDD rails | Trim code, 32 is mid code, must be driven to a rail at all times |
 | VREF | output | 0.600 V | Buffered reference, up to 5 pF and two MOS gates |
-| POR_N | output | CMOS, VDD rails | Power-on reset from VDD alone, low while VDD is below the release voltage |
+| POR_N | output | CMOS, VDD rails | Power-on reset from VDD alone, low while VDD is below the release voltage, independent of EN |
+| EN | input | CMOS, VDD rails | High: reference on. Low: every branch off except the power-on reset, VREF pulled to VSS |
 
 VSS and VSUB must be joined outside the macro only.
 
-The trim register (rtl/trim_reg.sv) is hardened on its own and sits beside the macro:
+The trim register (rtl/trim_reg.sv) and its OTP read path (rtl/otp_read.sv) are hardened together as trim_top (rtl/trim_top.sv) and sit beside the macro:
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | Controller clock, up to 20 MHz |
-| por_n | input | From POR_N, resets the code to 32 at once, released on clk through two stages |
-| load | input | Takes code_in on the rising clk edge while high |
-| code_in[5:0] | input | Trimmed code from the chip's controller, later from the OTP read path |
+| por_n | input | From POR_N, resets the code to 32 at once, released on clk through two stages, and clears the read path's done flag and trim_error |
+| load | input | From the controller, takes code_in on the rising clk edge while high, ahead of the OTP's load |
+| code_in[5:0] | input | Code from the controller, for the production trim before the OTP is programmed |
 | trim[5:0] | output | To t0 to t5 |
 | request | output | Rises on the first clk edge after the reset is released, falls when a code is loaded |
+| otp_strobe | output | OTP read strobe, follows request with no register, once per reset |
+| otp_address[3:0] | output | Address of the trim word, fixed at 0 |
+| otp_data[7:0] | input | Trim word: code in bits 5 to 0, programmed flag in bit 6, bit 7 for odd parity over all eight bits |
+| otp_ready | input | High while otp_data is valid, within two clk periods of the strobe (the OTP's longest access time) |
+| trim_error | output | Raised by a blank word, a parity error or a late ready, cleared only by por_n |
 
-The controller must load the code within 122 us of request rising, four periods of a 32.768 kHz clock. The testbenches answer at exactly that time.
+The code must be loaded within 122 us of request rising. The read path loads a good word two clk periods after request with a one-period OTP, 61.0 us at 32.768 kHz, and three periods after it when the OTP takes its longest access time, 91.6 us. The testbenches answer at that longest time.
 
 ## Results
 
@@ -107,9 +113,9 @@ Rows that are not met yet, and parts of the specification that are not built yet
 
 ## Power-up
 
-The start-up senses VBG and pushes two to 3.6 times the core's branch current into it until VBG passes 0.75 to 0.99 V (startup_release in the results table; the ratio above 3 at 1.95 V is listed in signoff/pending). The compensation capacitor sits from o1 to ground, so pbias follows VDD during a supply ramp and the output mirror stays off until the start-up fires. VREF then rises to its final value without overshoot after a 10 us or a 1 ms supply ramp.
+bg_por gives the start-up two copies of its PTAT reference current. From the zero state the start-up mirrors the first one into pbias, so the output mirror pushes two to three times the core's branch current into VBG at both supply limits, over every corner and the mismatch set (startup_ratio_low and startup_ratio_high). A kill on VBG, biased by the second copy, holds VBG between 0.74 and 0.96 V (startup_release) while the op-amp's compensation node o1 charges. A replica of the second stage M6, with its gate on o1, then takes the copy away from the start-up's sense diode, so the injection fades as M6 takes the current over and the pbias diode current never steps. The start-up therefore fires once per power-up, dip or wake (the startup_releases rows), and draws under 10 nA, its copies included, once the core is up (startup_idle, read from a replica of the start-up with its own supply). The compensation capacitor sits from o1 to ground, so pbias follows VDD during a supply ramp and the output mirror stays off until the start-up fires. VREF then rises to its final value without overshoot after a 10 us or a 1 ms supply ramp (design note "Start-up injection and its hand-over to the loop").
 
-bg_por holds POR_N low until VDD passes 1.11 to 1.34 V and asserts it again below 1.04 to 1.28 V (por_trip and por_release in the results table). The register then holds 32, raises request once the reset is released, and takes the trimmed code from the controller. supply_dip, powerup_fast_reg and powerup_slow_reg run this with bg_por in transistors and the register's RTL in Icarus through d_cosim, with a controller that answers at exactly 122 us with code 13. They fail unless the register reads 13 before the dip and at the end and VREF lies within one step of code 13's DC value. The register's supply model scrambles its code below 0.5 V and ignores clock and reset below 1.0 V (design note "Power-on reset that never tripped").
+bg_por holds POR_N low until VDD passes 1.18 to 1.41 V and asserts it again below 1.05 to 1.28 V (por_trip and por_release in the results table). The register then holds 32, raises request once the reset is released, and takes the trimmed code from the OTP read path. supply_dip, powerup_fast_reg and powerup_slow_reg run this with bg_por in transistors and trim_top's RTL in Icarus through d_cosim, with a behavioural OTP programmed with code 13 that answers at its longest access time. They fail unless the register reads 13 before the dip and at the end and VREF lies within one step of code 13's DC value. The register's supply model scrambles its code below 0.5 V and ignores clock and reset below 1.0 V (design note "Power-on reset that never tripped").
 
 ## Production trim
 
@@ -123,9 +129,13 @@ bandgap/model.py predicts VREF against temperature, supply and code from VBG = V
 
 `make yield` runs the model testbench at each corner and the 30-sample untrimmed set, then draws 10,000 mismatch samples a corner on the model and trims each with the production procedure. runs/yield.txt holds the result with its command: a yield of 100% against 6 mV at every corner, a worst trimmed error of 2.83 mV, and an untrimmed sigma of 6.53 mV at tt against 5.84 mV for the 30 transistor samples (model).
 
-## Trim register
+## Power-down
 
-rtl/trim_reg.sv is synthesisable SystemVerilog, 10 flip-flops. tb/ holds its self-checking Icarus testbench around a real-number model of the macro (tb/bandgap_model.sv, with power pins), which checks reset, load, the loss of the code in a dip and the reload, and counts unknown outputs after reset (logic_bench and logic_reset). flow/ runs it through the stock OpenROAD flow on sky130hd with slow and fast Liberty corners and a 5% derate at a 20 MHz clock (flow_setup_slack, flow_hold_slack and flow_violations).
+EN low pulls pbias to VDD and o1 to VSS, disarms the start-up and pulls VREF to VSS, while bg_por stays on. The enable testbench holds EN low for 1 ms at full supply, raises it, and then pulls it low for 10 us. It reads the supply current with EN low from the transient (enable_off_current, at most 20 nA at tt), the settling after each rise (enable_wake) and the highest VREF (vref_peak_enable). The chip must hold the brown-out comparator's output while EN is low.
+
+## Trim register and OTP read path
+
+rtl/trim_reg.sv and rtl/otp_read.sv are synthesisable SystemVerilog, 14 flip-flops in all. otp_read reads the trim word once per reset, its strobe driven from request and its load from ready and the parity check with no register between, and raises trim_error for a blank word, a parity error or a ready past its time-out. tb/ holds the self-checking Icarus testbench around a real-number model of the macro (tb/bandgap_model.sv, with power pins) and a behavioural OTP (tb/otp_model.sv). It checks reset, load, the loss of the code in a dip and the reload, times request to load in every OTP case (programmed, blank, parity error, ready at its bound and past it, a reset during the read), counts the strobes, and counts unknown outputs after reset (logic_bench and logic_reset). flow/ runs trim_top through the stock OpenROAD flow on sky130hd with slow and fast Liberty corners and a 5% derate at a 20 MHz clock (flow_setup_slack, flow_hold_slack and flow_violations).
 
 ## Building and testing
 
@@ -162,8 +172,8 @@ While designing, `signoff sim signoff/ilmtrimbandgap.toml BENCH --corner tt` run
 | layout/ | gdstk scripts of the drawn core, one block a file, and the script that renders their PNG views |
 | benches/ | ngspice testbenches and the reference load (LDO input pair, comparator gate, 5 pF MIM) |
 | bandgap/ | gm/ID tables, trim procedure, trimmed testbench, settling and loop-margin measurements, error model with its block and model testbenches, yield study, register and flow testbenches, datasheet curves and table |
-| rtl/, tb/, flow/ | The trim register, its testbench and real-number macro model, and its flow settings and timing script |
+| rtl/, tb/, flow/ | The trim register and its OTP read path, their testbench with the real-number macro model and the behavioural OTP, and the flow settings and timing script |
 | signoff/ | Sign-off configurations (the macro, and one of kind analog for each drawn block), the locked limits, and pending |
-| tests/ | pytest, planted faults in tests/faults/ (start-up kill, level netlist bit swap against the model, guard ring on VSS, register reset value, por_n on VDD, reversed code vector) |
+| tests/ | pytest, planted faults in tests/faults/ (start-up kill on VDD, start-up enable gate on VDD, level netlist bit swap against the model, guard ring on VSS, register reset value, por_n on VDD, reversed code vector, OTP parity ignored) |
 | doc/ | Datasheet, design review, design notes, and in doc/figures/ the curves, the yield histogram and the layout views |
-| runs/ | Records of runs outside CI, each with its command |
+| runs/ | Records of runs outside CI, each with its command, and runs/make_crossings.py, which types out the crossings configuration |

@@ -4,9 +4,9 @@
 
 The macro gives a buffered reference of 0.600 V within 1% from 0 to 70 C after a single trim at 27 C. It runs from a storage capacitor held between 1.6 and 1.95 V and draws under half a microampere. It is meant for the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip.
 
-The core is a resistor-loaded Kuijk bandgap. A unit PNP and an array of eight (pnp_05v5_W3p40L3p40) carry about 93 nA a branch through res_high_po resistors, and a two-stage op-amp whose devices all run in weak inversion holds the two core nodes equal, so VBG sits near 1.23 V. A 12.5 MOhm ladder divides VBG into 64 taps near 0.6 V, a six-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. A static start-up frees the core from its zero-current state. A power-on reset that senses VDD alone (bg_por) drives POR_N.
+The core is a resistor-loaded Kuijk bandgap. A unit PNP and an array of eight (pnp_05v5_W3p40L3p40) carry about 93 nA a branch through res_high_po resistors, and a two-stage op-amp whose devices all run in weak inversion holds the two core nodes equal, so VBG sits near 1.23 V. A 12.5 MOhm ladder divides VBG into 64 taps near 0.6 V, a six-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. A static start-up frees the core from its zero-current state with 2.2 to 2.7 times the branch current, a copy of the power-on reset's PTAT reference, and hands it over to the op-amp as the op-amp's second stage comes up, so it fires once per power-up. A power-on reset that senses VDD alone (bg_por) drives POR_N. The enable pin EN turns every branch off except the power-on reset.
 
-The trim code lives in a small register (trim_reg) that is hardened on its own. After every power-on reset it holds mid code 32 and raises request, and the chip's controller (later the OTP read path) answers with the trimmed code.
+The trim code lives in a small register (trim_reg) that is hardened together with its OTP read path (otp_read) as one block (trim_top). After every power-on reset the register holds mid code 32 and raises request, and the read path answers with the code stored in the chip's one-time-programmable memory. The chip's controller can still load a code directly, as the production trim does before the OTP is programmed.
 
 ```
  VDD ──┬──────────────┬───────────────────┬─────────────────┬────────────┐
@@ -17,11 +17,13 @@ The trim code lives in a small register (trim_reg) that is hardened on its own. 
    └───▲────┘    │ weak inv.)    │vbg│ 64:1 tree│      │ unity    │ └────────┘
        │         └─▲───────▲─────┘   └────▲─────┘      └──────────┘
        │ vbg kills │ A     │ B            │ TRIM[5:0]
-       │     ┌─────┴───────┴──────┐       │
+       │ o1 hands  │       │              │
+       │ over┌─────┴───────┴──────┐       │
        └─────┤ bg_res: R2a R1 R2b │  ┌────┴──────────────────────────┐
-             │ bg_pnp_array 1:8   │  │ trim_reg: clk por_n load       │
-             └────────────────────┘  │ code_in[5:0] trim[5:0] request │
+             │ bg_pnp_array 1:8   │  │ trim_top: trim_reg + otp_read  │◄── clk load code_in
+             └────────────────────┘  │ request ──► OTP read port      │──► trim_error
                                      └────────────────────────────────┘
+ EN ──► every branch off when low, except bg_por; PTAT copies from bg_por feed the start-up
 ```
 
 ## Pins
@@ -35,22 +37,28 @@ Macro (bandgap):
 | VSUB | ground | 0 V | Substrate: PNP collectors, NMOS and resistor bodies, every p-tap |
 | TRIM[5:0] | input | CMOS, VDD rails | Trim code, 32 is mid code. Drive every pin to a rail at all times |
 | VREF | output | 0.600 V | Buffered reference, up to 5 pF and two MOS gates |
-| POR_N | output | CMOS, VDD rails | Power-on reset, low while VDD is below the release voltage |
+| POR_N | output | CMOS, VDD rails | Power-on reset, low while VDD is below the release voltage, independent of EN |
+| EN | input | CMOS, VDD rails | High: reference on. Low: every branch off except the power-on reset, VREF pulled to VSS |
 
 Join VSS and VSUB outside the macro only, because an extraction that sees both tapping the substrate shorts them.
 
-Trim register (trim_reg):
+Trim block (trim_top, the register trim_reg and its OTP read path otp_read):
 
 | Pin | Direction | Function |
 |---|---|---|
 | clk | input | Controller clock, up to 20 MHz (32.768 kHz in the testbenches) |
-| por_n | input | From POR_N. Asserted low, it resets the code to 32 at once. Its release is taken on clk through two stages |
-| load | input | Takes code_in on the rising clk edge while high |
-| code_in[5:0] | input | Trimmed code from the controller or the OTP |
+| por_n | input | From POR_N. Asserted low, it resets the code to 32 at once and clears the read path's done flag and trim_error. Its release is taken on clk through two stages |
+| load | input | From the controller, takes code_in on the rising clk edge while high, ahead of the OTP's load |
+| code_in[5:0] | input | Code from the controller |
 | trim[5:0] | output | To TRIM[5:0] |
 | request | output | Rises on the first clk edge after the reset is released, falls when a code has been loaded |
+| otp_strobe | output | OTP read strobe, follows request with no register between, once per reset |
+| otp_address[3:0] | output | Address of the trim word, fixed at 0 |
+| otp_data[7:0] | input | Trim word: code in bits 5 to 0, programmed flag in bit 6, bit 7 for odd parity over all eight bits |
+| otp_ready | input | High while otp_data is valid. The OTP must raise it within two clk periods of the strobe |
+| trim_error | output | Raised by a blank word, a parity error or a ready later than two periods, cleared only by POR_N |
 
-The controller must load the code within 122 us of request rising (four periods of a 32.768 kHz clock). With that answer VREF is back within 1% of its trimmed value well inside 2 ms after a dip to 0.3 V (startup_dip below).
+The code must be loaded within 122 us of request rising. The read path loads a good word two clk periods after request with a one-period OTP (61.0 us at 32.768 kHz) and three periods after it at the OTP's longest access time of two periods (91.6 us). A blank word, a parity error or a late ready leaves mid code 32, which lies inside the untrimmed window, and raises trim_error until the next reset. The word is read once per reset, so a blank part does not keep strobing the OTP.
 
 ## Electrical characteristics
 
@@ -111,11 +119,19 @@ Trim at 27 C and 1.8 V with `bandgap.trim.trim(measure)`, where `measure(code)` 
 
 The buffer's output resistance is about 1 MOhm, so the measuring path must load VREF with no more than 0.1 nA DC, leakage included. That calls for an input resistance of at least 6 GOhm at 0.6 V. A 10 MOhm meter pulls VREF down by tens of millivolts and trims the part to the wrong code. The trimmed testbench trims through exactly this load (tester_load_shift in the table).
 
+## Power-down
+
+With EN low, pbias is pulled to VDD and o1 to VSS, so the core, the ladder, the op-amp and the buffer carry no current, the start-up is disarmed and VREF is pulled to VSS through a small NMOS. The power-on reset stays on, so a dip during power-down still resets the trim register, which otherwise keeps its code. The supply current with EN low is 12.5 nA at tt, 1.8 V and 27 C (enable testbench, see the table). The chip must hold the brown-out comparator's output while EN is low, because its reference input then sits at VSS.
+
+When EN rises the macro starts from the zero state as at power-up and VREF settles within 1% in the time given in the table, after a long low period and after a 10 us pulse alike.
+
 ## Power-up and supply dips
 
-While VDD is below the release voltage of bg_por, POR_N is low and the register holds 32. Once POR_N rises, the register raises request on its second clk edge, and the controller answers with the stored code. VREF settles first toward the mid-code value and then, after the load, to the trimmed value. A dip of the storage capacitor to 0.3 V erases any register. On a slow fall bg_por asserts POR_N at its trip voltage. On a fast fall (10 us edges) it may not assert before VDD drops below the flip-flops' working voltage, where the register takes neither clock nor reset, but on the way back up it holds POR_N low from below 1.0 V until the release voltage, and the cycle repeats.
+The start-up injects a copy of the power-on reset's PTAT current, 2.2 to 2.7 times the core's branch current, while VBG is low, and lets VBG rise to 0.74 to 0.96 V. The op-amp's second stage then takes the current over as its compensation node charges, and the injection fades without a step, so the start-up fires once per power-up, dip or wake. Its own current is under 10 nA once the core is up.
 
-The testbenches supply_dip, powerup_fast_reg and powerup_slow_reg run this sequence with bg_por in transistors and the register's RTL in Icarus through d_cosim. The register's supply model scrambles its code while VDD is below 0.5 V and ignores clock and reset below 1.0 V, the working voltage of the kit's flip-flops (0.90 to 0.96 V in the recorded run runs/flop_retention.txt). The testbench's controller answers at exactly 122 us with code 13, and each testbench fails unless the register reads 13 before the dip and at the end and VREF lies within one step of code 13's DC value.
+While VDD is below the release voltage of bg_por, POR_N is low and the register holds 32. Once POR_N rises, the register raises request on its second clk edge, and the OTP read path answers with the stored code. VREF settles first toward the mid-code value and then, after the load, to the trimmed value. A dip of the storage capacitor to 0.3 V erases any register. On a slow fall bg_por asserts POR_N at its trip voltage. On a fast fall (10 us edges) it may not assert before VDD drops below the flip-flops' working voltage, where the register takes neither clock nor reset, but on the way back up it holds POR_N low from below 1.0 V until the release voltage, and the cycle repeats.
+
+The testbenches supply_dip, powerup_fast_reg and powerup_slow_reg run this sequence with bg_por in transistors and the register's RTL in Icarus through d_cosim. The register's supply model scrambles its code while VDD is below 0.5 V and ignores clock and reset below 1.0 V, the working voltage of the kit's flip-flops (0.90 to 0.96 V in the recorded run runs/flop_retention.txt). In these testbenches the register takes its code from a behavioural OTP programmed with code 13, which answers at its longest access time, and each testbench fails unless the register reads 13 before the dip and at the end and VREF lies within one step of code 13's DC value.
 
 ## Trimmed yield
 
