@@ -12,3 +12,8 @@ The second design drives every decision node at every supply above about 0.5 V a
 por_trip reads a release of 1.244, 1.338 and 1.110 V, a trip of 1.178, 1.278 and 1.039 V and a current of 13.7, 11.2 and 21.3 nA at tt, ss_cold and ff_hot (signoff sim of por_trip on the schematic). On the dip, reset is held from 0.57 to 0.88 V of the rising supply onward until the release. On a fast fall the reset may not assert before VDD drops below the flip-flops' working voltage, which does no harm, because the register cannot take a clock or a reset there and is held in reset on the way back up.
 
 Flip-flop retention could not be measured in simulation: the kit's dfrtp_1 kept a stored bit down to 0 V in a DC sweep and in a 100 us hold, because the simulated latch keeps microvolts that noise would wipe out (runs/flop_retention.txt). The register's testbench model therefore takes 0.5 V for retention, below which a dip to 0.3 V always erases the code, and 1.0 V for the working voltage, above the 0.90 to 0.96 V measured at the three corners.
+
+Reference scaled for the start-up's copy
+----------------------------------------
+
+The start-up injects a copy of this reference, so its current must hold sample by sample. With W=2 L=4 devices the reference alone spread by about 7% sigma, mostly from its PMOS mirror. Every L=4 device of bg_por is now three times as wide and three times as long (W=6 L=12 for a reference unit, 72 um2), which keeps every mirror ratio and the reference current and brings the reference to about 2% sigma. The trip moved from 1.04 to 1.28 V to 1.05 to 1.28 V and the release from 1.11 to 1.34 V to 1.18 to 1.41 V at the three corners (signoff sim of por_trip on commit a18b8ed, schematic). Both PTAT copies are cut by a PMOS on the start flag while the reference is dead, because the flag pulls the mirror line to ground and each copy would otherwise pass microamps.
