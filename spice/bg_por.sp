@@ -26,7 +26,7 @@ xr10 r9 r10 vsub sky130_fd_pr__res_high_po w=0.35 l=1000
 xr11 r10 r11 vsub sky130_fd_pr__res_high_po w=0.35 l=1000
 xr12 r11 vss vsub sky130_fd_pr__res_high_po w=0.35 l=1000
 
-* PTAT copies for the start-up, one unit for its injection, half a unit for its kill
+* PTAT copies for the start-up, one unit for its injection, a third of a unit for its kill
 * Both are cut while the reference is dead, because st then pulls pb to ground
 * and each copy would pass microamps into the start-up.
 xcp copy_inj pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
