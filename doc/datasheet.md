@@ -153,4 +153,4 @@ The three matched leaves are drawn by gdstk scripts and signed off with zero DRC
 
 ## Not yet met
 
-signoff/pending lists every row that is not met with its best figure and reason. At the time of this datasheet it holds one row: the current that the start-up injects into VBG reaches 3.58 times the branch current at ff_hot and 1.95 V, against at most 3 (startup_ratio_high, after four recorded designs). The stretch goal on noise (30 uV peak to peak) is missed by the PNPs' own flicker noise, as above. Flip-flop retention could not be measured in simulation, so the register's testbench model takes 0.5 V for it.
+signoff/pending lists every row that is not met, with its best figure and reason, and every part that is not built yet. The stretch goal on noise (30 uV peak to peak) is missed by the PNPs' own flicker noise, as above. The op-amp's output stage, the ladder, the buffer, the start-up and the power-on reset are not drawn yet, and neither is the macro's top cell, so those blocks are simulated from their schematics with estimated wire loads. Flip-flop retention could not be measured in simulation, so the register's testbench model takes 0.5 V for it.
