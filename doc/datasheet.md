@@ -127,7 +127,7 @@ When EN rises the macro starts from the zero state as at power-up and VREF settl
 
 ## Power-up and supply dips
 
-The start-up injects a copy of the power-on reset's PTAT current, 2.2 to 2.7 times the core's branch current, while VBG is low, and lets VBG rise to 0.74 to 0.96 V. The op-amp's second stage then takes the current over as its compensation node charges, and the injection fades without a step, so the start-up fires once per power-up, dip or wake. Its own current is under 10 nA once the core is up.
+Once POR_N is released, the start-up injects a copy of the power-on reset's PTAT current, 2.2 to 2.7 times the core's branch current, while VBG is low, and lets VBG rise to 0.74 to 0.96 V. The op-amp's second stage then takes the current over as its compensation node charges, and the injection fades without a step, so the start-up fires once per power-up, dip or wake. Its own current is under 10 nA once the core is up.
 
 While VDD is below the release voltage of bg_por, POR_N is low and the register holds 32. Once POR_N rises, the register raises request on its second clk edge, and the OTP read path answers with the stored code. VREF settles first toward the mid-code value and then, after the load, to the trimmed value. A dip of the storage capacitor to 0.3 V erases any register. On a slow fall bg_por asserts POR_N at its trip voltage. On a fast fall (10 us edges) it may not assert before VDD drops below the flip-flops' working voltage, where the register takes neither clock nor reset, but on the way back up it holds POR_N low from below 1.0 V until the release voltage, and the cycle repeats.
 
