@@ -199,6 +199,22 @@ def read_transient(folder):
     return time, vdd, vref, code
 
 
+def read_enable(folder):
+    """Time in seconds, EN and VREF in volts of the enable bench's settle.dat."""
+    path = Path(folder) / "settle.dat"
+    try:
+        waves = read_settle(path)
+    except SettleError as error:
+        raise CurveError(str(error)) from None
+    if "en" not in waves:
+        raise CurveError(f"{path} has no en column")
+    time, enable, vref = waves["time"], waves["en"], waves["vref"]
+    if not all(np.isfinite(wave).all() for wave in (time, enable, vref)):
+        raise CurveError(f"{path} holds values that are not finite")
+    increasing(path, time, "time")
+    return time, enable, vref
+
+
 def read_trimmed(folder):
     """Temperatures in C and the error in mV at each supply of one trimmed run."""
     path = Path(folder) / "command.log"
@@ -342,6 +358,29 @@ def draw_transient(runs, out, bench, title, fixed_supply=False):
     return path, sources
 
 
+def draw_enable(runs, out):
+    sources = Sources()
+    figure, (top, bottom) = new_figure(2, 1, sharex=True)
+    stop = 0.0
+    for point in find_points(runs, "enable"):
+        time, enable, vref = read_enable(point.folder)
+        sources.add(point, point.folder / "settle.dat", check_core(point))
+        colour = COLOURS.get(point.corner)
+        top.plot(time * 1e3, enable, color=colour, linewidth=1, label=point.label)
+        bottom.plot(time * 1e3, vref, color=colour, linewidth=1, label=point.label)
+        stop = max(stop, float(time[-1]) * 1e3)
+    top.set_ylabel("EN (V)")
+    bottom.set_ylabel("VREF (V)")
+    bottom.set_xlabel("time (ms)")
+    bottom.set_xlim(0, stop)
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    bottom.legend(fontsize=8, loc="lower right")
+    path = out / "enable.png"
+    finish(figure, "Wake on EN, 1 ms low and a 10 us pulse (bench enable)", path)
+    return path, sources
+
+
 def plain_tick(value, _):
     return f"{value:g}"
 
@@ -387,6 +426,7 @@ CURVES = {
     "powerup_slow": lambda runs, out: [draw_transient(runs, out, "powerup_slow", "Power-up, 1 ms supply ramp")],
     "supply_dip": lambda runs, out: [draw_transient(runs, out, "supply_dip", "Supply dip from 1.8 V to 0.3 V and back",
                                                     fixed_supply=True)],
+    "enable": lambda runs, out: [draw_enable(runs, out)],
     "psrr": lambda runs, out: [draw_spectrum(runs, out, "psrr", read_psrr, "PSRR (dB)",
                                              "Supply rejection at mid code")],
     "noise": lambda runs, out: [draw_spectrum(runs, out, "noise", read_noise, "output noise (uV/sqrt(Hz))",

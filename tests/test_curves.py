@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from matplotlib.image import imread
 
-from bandgap.curves import (CORNERS, CurveError, find_points, main, read_noise, read_psrr, read_transient,
+from bandgap.curves import (CORNERS, CurveError, find_points, main, read_enable, read_noise, read_psrr, read_transient,
                             read_trim_dac, read_trimmed)
 
 CONDITIONS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.6 V, 0 C, res high, cap high",
@@ -42,6 +42,15 @@ def settle_text():
                  np.full_like(time, 0.6), np.zeros_like(time))
 
 
+def enable_text():
+    time = np.linspace(0, 6e-3, 601)
+    vdd = np.where(time < 60e-6, 0.0, 1.8)
+    high = ((time >= 1e-3) & (time < 3.5e-3)) | (time >= 3.51e-3)
+    vref = np.where(high, 0.6, 0.0)
+    return table(("time", "vdd", "vref", "drop", "sense", "vbg", "en"), time, vdd, vref,
+                 np.full_like(time, 0.6), np.zeros_like(time), np.where(high, 1.23, 0.0), np.where(high, vdd, 0.0))
+
+
 def trimmed_text(slope=-0.02):
     lines = ["trimmed: code 32 reads 0.60425 V", "trimmed: chose code 29"]
     for temperature in range(0, 71, 10):
@@ -59,6 +68,7 @@ DATA = {
     "powerup_fast": ("settle.dat", settle_text),
     "powerup_slow": ("settle.dat", settle_text),
     "supply_dip": ("settle.dat", settle_text),
+    "enable": ("settle.dat", enable_text),
 }
 
 
@@ -198,7 +208,7 @@ def test_draws_every_figure(tmp_path, capsys):
     out = tmp_path / "figures"
     assert main(["--run", str(run), "--out", str(out)]) == 0
     names = sorted(path.name for path in out.iterdir())
-    assert names == ["noise.png", "powerup_fast.png", "powerup_slow.png", "psrr.png", "supply_dip.png",
+    assert names == ["enable.png", "noise.png", "powerup_fast.png", "powerup_slow.png", "psrr.png", "supply_dip.png",
                      "trim_step.png", "trim_transfer.png", "trimmed_error.png"]
     assert all(imread(path).shape[:2] == (400, 640) for path in out.iterdir())
     printed = capsys.readouterr().out
@@ -229,6 +239,19 @@ def test_schematic_core_draws_nothing(tmp_path, capsys):
     cells.write_text(cells.read_text().replace("* bg_res, extracted by Magic", "* bg_res"))
     assert main(["--run", str(run), "--out", str(tmp_path / "figures"), "--only", "noise"]) == 1
     assert "bg_res from the schematic" in capsys.readouterr().err
+
+
+def test_enable_reads_en_and_vref(tmp_path):
+    (tmp_path / "settle.dat").write_text(enable_text())
+    time, enable, vref = read_enable(tmp_path)
+    assert enable[time.searchsorted(2e-3)] == pytest.approx(1.8)
+    assert vref[time.searchsorted(0.5e-3)] == pytest.approx(0.0)
+
+
+def test_enable_without_en_column_fails(tmp_path):
+    (tmp_path / "settle.dat").write_text(settle_text())
+    with pytest.raises(CurveError, match="en column"):
+        read_enable(tmp_path)
 
 
 def test_run_without_spec_fails(tmp_path, capsys):

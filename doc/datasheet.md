@@ -109,6 +109,8 @@ Each curve comes from the CI sign-off run named above, drawn by `make datasheet`
 
 ![Supply dip](figures/supply_dip.png)
 
+![Wake on EN](figures/enable.png)
+
 ![PSRR](figures/psrr.png)
 
 ![Noise density](figures/noise.png)
