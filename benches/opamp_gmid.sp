@@ -26,9 +26,9 @@ vo1 fhold fo1 0
 vfss fss 0 0
 xfix finp finn ftail fo1 fss 0 bg_inpair
 
-* drawn op-amp stage alone, held at the running macro's o1, pbias, tail and VBG
+* op-amp stage replica, held at the running macro's o1, pbias, tail and VBG
 * Each group's gm/ID comes from a 1 mV step of its gate line, read from the current
-* of the held node it drives, so no device inside the drawn block is read by name.
+* of the held node it drives, so no device inside the block is read by name.
 vstage_sup ssup 0 {vdd}
 vstage_en sen 0 {vdd}
 vstage_en_n sen_n 0 0
