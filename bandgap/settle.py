@@ -29,6 +29,7 @@ SENSE_ARMED = 0.2
 # With the register in the loop, VREF must sit within one nominal trim step of
 # the loaded code's DC value, so that a load that never took cannot pass.
 STEP_V = 0.0016
+MID_CODE = 32
 
 # A supply step smaller than this, or than this share of the whole swing, is
 # taken for ripple and never for the final rise.
@@ -116,9 +117,11 @@ def core_fault(drop, sense, where):
     return None
 
 
-def window_fault(volts, what):
-    if not VREF_MIN <= volts <= VREF_MAX:
-        return f"{what} is {volts:.4f} V, outside {VREF_MIN} to {VREF_MAX} V"
+def window_fault(volts, what, shift=0.0):
+    """A VREF outside the mid-code window, moved by shift for a code other than 32."""
+    low, high = VREF_MIN + shift, VREF_MAX + shift
+    if not low <= volts <= high:
+        return f"{what} is {volts:.4f} V, outside {low:.4f} to {high:.4f} V"
     return None
 
 
@@ -160,13 +163,17 @@ def measure(time, vdd, vref, drop, sense, mode, code=None, code_loaded=None, cod
     peak = float(vref.max())
 
     # Pick the target
+    # With the register in the loop the window follows the loaded code by its nominal
+    # step, because a sample whose mid code sits 20 mV low is then 50 mV low at code 13.
     faults = [core_fault(drop[-1], sense[-1], "at the end of the run")]
+    shift = 0.0
     if in_loop:
         code, code_loaded, code_vref = waves[5:]
         faults.append(register_fault(code, code_loaded, code_vref, -1, vref_end, "at the end of the run"))
+        shift = (round(float(code_loaded[-1])) - MID_CODE) * STEP_V
     if mode == "ramp":
         target = vref_end
-        faults.append(window_fault(vref_end, "VREF at the end of the run"))
+        faults.append(window_fault(vref_end, "VREF at the end of the run", shift))
     else:
         level_before = np.maximum.accumulate(vdd)
         falls = np.nonzero(vdd < level_before - EDGE * swing)[0]
@@ -175,10 +182,10 @@ def measure(time, vdd, vref, drop, sense, mode, code=None, code_loaded=None, cod
         before = falls[0] - 1
         target = float(vref[before])
         faults.append(core_fault(drop[before], sense[before], "before the dip"))
-        faults.append(window_fault(target, "VREF before the dip"))
+        faults.append(window_fault(target, "VREF before the dip", shift))
         if in_loop:
             faults.append(register_fault(code, code_loaded, code_vref, before, target, "before the dip"))
-        faults.append(window_fault(vref_end, "VREF at the end of the run"))
+        faults.append(window_fault(vref_end, "VREF at the end of the run", shift))
 
     # Fail a dead or parked run on its run length
     faults = [fault for fault in faults if fault]

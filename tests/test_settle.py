@@ -326,6 +326,19 @@ def test_ramp_with_register_reads_the_end_code():
     assert "reads 32" in settle_time(*waves, "ramp", **register)[1]
 
 
+@pytest.mark.parametrize("mode", ["ramp", "dip"])
+@pytest.mark.parametrize("code_vref, passes", [(0.5536, True), (0.5856, True), (0.5196, False), (0.6196, False)])
+def test_register_window_follows_the_loaded_code(mode, code_vref, passes):
+    # Code 13 sits 30.4 mV below mid code, so its window is 0.5256 to 0.6136 V
+    run = dip_run(power_up=True)[0] if mode == "dip" else ramp_run(final=0.6)
+    waves, register = with_register(run, 13, code_vref=code_vref)
+    seconds, reason = settle_time(*waves, mode, **register)
+    print(f"{mode}, code 13 at {code_vref} V: {seconds * 1e3:.3f} ms, {reason}")
+    assert (reason is None) == passes
+    if not passes:
+        assert "outside 0.5256 to 0.6136 V" in reason
+
+
 def test_register_columns_come_together():
     waves, register = with_register(ramp_run(final=0.6), 13)
     register.pop("code_vref")
