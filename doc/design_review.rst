@@ -227,12 +227,12 @@ The built circuit was read again, with the start-up's node waveforms after a 10 
      - While the injector sinks r branch currents' worth from pbias, the loop holds VA = VB with M6 at (3.06 - r)/3.06 of its current. Any abrupt release steps the output down, VBG falls and the start-up fires again.
      - high
      - The injector mirrors the PTAT copy less what a replica of M6 takes from the sense diode, so the pbias diode current holds while M6 comes up. The VBG kill limits VBG softly and gets its own copy.
-     - Every power-up, dip and enable testbench prints startup_releases and vbg_after_release_v. The rows startup_releases_fast, _slow, _dip, _offset and _enable read one release at every corner, and the five crossings read the same (runs/crossings.txt).
+     - Every power-up, dip and enable testbench prints startup_releases and vbg_after_release_v. The rows startup_releases_fast, _slow, _dip, _offset and _enable read at most one release at every corner and at the five crossings (runs/crossings.txt), and over 30 samples at ss_cold and ff_hot (runs/startup_mismatch.txt).
    * - 18
      - Drawing bg_startup and bg_opstage renumbers the devices that powerup_fast and opamp_gmid read by name.
      - high
      - startup_idle comes from a second bg_startup on its own supply with VBG, pbias, o1 and both PTAT lines held at the running macro's (benches/startup_replica.sp). gm/ID comes from a second bg_opstage held at the running o1, pbias, tail and VBG, stepped by 1 mV.
-     - No bench reads a device of bg_startup or bg_opstage by name. startup_idle reads 6.2, 5.0 and 8.2 nA and opamp_weak_inversion 22.3, 22.6 and 21.4 per volt at tt, ss_cold and ff_hot (sign-off run of commit 1710779, schematic with the extracted core). The same gm/ID as the named devices of the earlier netlist. Both blocks are still schematics, so the run with them drawn has not been made.
+     - No bench reads a device of bg_startup or bg_opstage by name. startup_idle reads 6.2, 5.0 and 8.2 nA and opamp_weak_inversion 22.3, 22.6 and 21.4 per volt at tt, ss_cold and ff_hot (sign-off run of commit 1710779, schematic with the extracted core), the same gm/ID as the named devices gave before. Both blocks are still schematics, so the run with them drawn has not been made.
    * - 19
      - A fault patch on a schematic no longer reaches a bench once that block is simulated from its GDS.
      - high
