@@ -242,7 +242,7 @@ The built circuit was read again, with the start-up's node waveforms after a 10 
      - With the fourth design's small devices, mismatch alone spreads the injection ratio by about 12% sigma.
      - medium
      - The reference devices of bg_por at 72 um2, every L=4 device of bg_por scaled with them, the copy one unit of the reference's PMOS, the sense diode and injector of W=4 L=8 units.
-     - startup_ratio_low and startup_ratio_high with 30 samples at every corner: 2.17 to 2.70 over 90 samples (sign-off run of commit 1710779). The five crossings are in runs/crossings.txt.
+     - startup_ratio_low and startup_ratio_high with 30 samples at every corner: 2.17 to 2.70 over 90 samples (sign-off run of commit 1710779), and 2.11 to 2.73 over 30 samples at each of the five crossings (runs/crossings.txt).
    * - 21
      - A registered OTP read takes four periods of 32.768 kHz, past 122 us, and a ready that never comes leaves mid code with no flag.
      - medium
