@@ -27,13 +27,13 @@ xr11 r10 r11 vsub sky130_fd_pr__res_high_po w=0.35 l=1000
 xr12 r11 vss vsub sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * PTAT copies for the start-up, one unit for its injection, a third of a unit for its kill
-* Both are cut by w while reset is asserted. While the reference is dead st pulls
-* pb to ground, and for tens of microseconds after it starts pb still lies low,
-* so a copy would pass up to a microamp into the start-up and fire it twice.
+* Both are cut while the reference is dead, because st then pulls pb to ground and
+* each copy would pass microamps into the start-up. They are cut on st and not on
+* the reset decision, which a DC operating point can leave asserted at full supply.
 xcp copy_inj pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xcs ptat w copy_inj vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs ptat st copy_inj vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xck copy_kill pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcks ptat_kill w copy_kill vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcks ptat_kill st copy_kill vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up and dead-reference flag
 * st is high while the reference is dead. It pulls pb down, which turns on every
