@@ -16,6 +16,9 @@ FAILED_MV = 1000.0
 FOLLOW_MAX = 0.02
 OP_TRIES = 4
 RESIDUAL_MAX_A = 1e-15
+SETTLE_TRIES = 2
+SETTLE_STEP = 1e-6
+SETTLE_TIME = 1e-3
 
 BENCH = """
 * supply through 10 Ohm
@@ -64,8 +67,9 @@ class Part:
         self.session = session
         self.supply = None
         self.code = None
-
         self.temperature = None
+        self.tester = 0.0
+        self.good = None
         self.options()
 
     def options(self):
@@ -84,6 +88,40 @@ class Part:
             level = supply if (code >> bit) & 1 else 0.0
             self.session.command(f"alter vt{bit} dc={level}")
 
+    def load(self, amps):
+        self.tester = amps
+        self.session.command(f"alter itester dc={amps}")
+
+    def restore(self):
+        # Apply every setting again, because reset and a newly loaded circuit drop them
+        self.options()
+        self.load(self.tester)
+        self.set(self.temperature, self.supply, self.code)
+
+    def point(self):
+        return f"{self.temperature} C {self.supply} V"
+
+    def solve(self):
+        self.session.operating_point()
+        vref = self.session.value("v(vref)")
+        follow = vref - self.session.value("v(xbg.vtap)")
+        residual = abs(self.session.value("i(vprobe)"))
+        return vref, follow, residual
+
+    def accept(self, vref):
+        drop = self.session.value("v(xbg.vbg)-v(xbg.xcore.a)")
+        sense = self.session.value("v(xbg.xstart.sense)")
+        if not (drop > 0.45 and sense < 0.1):
+            raise TrimError(f"core check failed: drop {drop:.3f} V, sense {sense:.3f} V")
+        self.good = self.session.nodes()
+        return vref
+
+    def settle(self, seed):
+        with self.session.circuit(self.session.seeded(".ic", seed)):
+            self.restore()
+            self.session.transient(SETTLE_STEP, SETTLE_TIME)
+            return self.session.nodes()
+
     def read(self):
         # An operating point must be an equilibrium. Where Newton fails, ngspice falls back
         # to a transient operating point that can stop before the nA-biased core has settled,
@@ -94,24 +132,46 @@ class Part:
         # to 0.8 mV. The sentinel source sees that conductance, and the circuit is then
         # reset and solved again.
         for _ in range(OP_TRIES):
-            self.session.operating_point()
-            vref = self.session.value("v(vref)")
-            follow = vref - self.session.value("v(xbg.vtap)")
-            residual = abs(self.session.value("i(vprobe)"))
-            if abs(follow) < FOLLOW_MAX and residual < RESIDUAL_MAX_A:
-                break
+            vref, follow, residual = self.solve()
+            if balanced(follow, residual):
+                return self.accept(vref)
             if residual >= RESIDUAL_MAX_A:
                 self.session.command("reset")
-                self.options()
-                self.set(self.temperature, self.supply, self.code)
-        else:
-            raise TrimError(f"equilibrium check failed: VREF is {follow * 1000:+.1f} mV off the tap, "
-                            f"{residual:.3g} A in the sentinel")
-        drop = self.session.value("v(xbg.vbg)-v(xbg.xcore.a)")
-        sense = self.session.value("v(xbg.xstart.sense)")
-        if not (drop > 0.45 and sense < 0.1):
-            raise TrimError(f"core check failed: drop {drop:.3f} V, sense {sense:.3f} V")
-        return vref
+                self.restore()
+        failure = off(follow, residual)
+        if self.good is None:
+            raise TrimError(f"equilibrium check failed: {failure}, with no earlier point to settle from")
+
+        # An op in the running circuit cannot be given a starting point, so the deck is
+        # loaded again as a second circuit with the node voltages as .ic or .nodeset cards.
+        # The deck sets the random seed, so the new circuit draws the sample's own mismatch.
+        seed = self.good
+        origin = "the last good point"
+        for _ in range(SETTLE_TRIES):
+            print(f"trimmed: point {self.point()} fails the equilibrium check ({failure}), "
+                  f"settling {SETTLE_TIME * 1000:g} ms from {origin}", flush=True)
+            origin = "the end of the last transient"
+            try:
+                seed = self.settle(seed)
+                with self.session.circuit(self.session.seeded(".nodeset", seed)):
+                    self.restore()
+                    vref, follow, residual = self.solve()
+                    if balanced(follow, residual):
+                        vref = self.accept(vref)
+                        print(f"trimmed: point {self.point()} solved again from a settled transient", flush=True)
+                        return vref
+                failure = off(follow, residual)
+            except SessionError as error:
+                failure = f"the settling run failed, {error}"
+        raise TrimError(f"equilibrium check failed: {failure}, after {SETTLE_TRIES} settled transients")
+
+
+def balanced(follow, residual):
+    return abs(follow) < FOLLOW_MAX and residual < RESIDUAL_MAX_A
+
+
+def off(follow, residual):
+    return f"VREF is {follow * 1000:+.1f} mV off the tap, {residual:.3g} A in the sentinel"
 
 
 def run(folder):
@@ -120,7 +180,7 @@ def run(folder):
         part = Part(session)
 
         # trim through the tester's path
-        session.command(f"alter itester dc={TESTER_MAX_LOAD_A}")
+        part.load(TESTER_MAX_LOAD_A)
         temperature, supply = TRIM_POINT
 
         def measure(code):
@@ -133,7 +193,7 @@ def run(folder):
         print(f"trimmed: chose code {result.code}", flush=True)
 
         # read the grid with the application load only
-        session.command("alter itester dc=0")
+        part.load(0.0)
         part.set(temperature, supply, result.code)
         shift = (part.read() - result.volts) * 1000
         print(f"trimmed: the tester path moved VREF by {shift:+.4f} mV", flush=True)
