@@ -59,6 +59,6 @@ The reference devices of bg_por were enlarged to W=6 L=12 (72 um2), and every ot
 
 These figures come from the sign-off run of commit 1710779 (signoff run signoff/ilmtrimbandgap.toml). Every power-up, dip and enable testbench counts one release at every corner, so startup_ratio_high is met and has left signoff/pending.
 
-Two faults were found on the way. The first kill drew its current from the sense node itself, so it could not pull the node below its own diode's VGS: the sense node sat at 64 mV once the core was up, and after a dip the reference's recovery, during which the copy carried up to 0.74 uA for a few microseconds, drove the injector and VBG to 1.78 V and VREF to 0.70 V at ff_hot. The kill therefore got its own copy and a mirror onto the sense node. The copies were first cut by the reference's start flag alone. For tens of microseconds after the flag clears, the mirror line still lies low, and in a 10 us ramp at ss_hot_high (ss, 1.95 V, 70 C, high resistors) the copy carried a pulse that drove VBG to 1.9 V, after which the kill pulled the sense node down, VBG fell to 0.28 V and the start-up fired a second time (two releases, crossings run). Both copies are now cut by the power-on reset's own decision (w, high while POR_N is low), so the start-up arms only once POR_N is released, when the reference has settled. This costs about 0.25 ms in a 1 ms ramp at ss_cold, where the start-up now waits for the release at 1.40 V.
+Two faults were found on the way. The first kill drew its current from the sense node itself, so it could not pull the node below its own diode's VGS: the sense node sat at 64 mV once the core was up, and after a dip the reference's recovery, during which the copy carried up to 0.74 uA for a few microseconds, drove the injector and VBG to 1.78 V and VREF to 0.70 V at ff_hot. The kill therefore got its own copy and a mirror onto the sense node. The copies are cut by the reference's start flag. For tens of microseconds after the flag clears, the mirror line still lies low, and in a 10 us ramp at ss_hot_high (ss, 1.95 V, 70 C, high resistors) the copy carried a pulse that drove VBG to 1.9 V, after which the kill pulled the sense node down, VBG fell to 0.28 V and the start-up fired a second time (two releases, crossings run). Cutting both copies on the power-on reset's own decision (w, high while POR_N is low) instead gave one release at every corner and crossing and cost about 0.25 ms in a 1 ms ramp at ss_cold, but it was not kept: in DC operating points the reset decision can settle asserted at full supply, and then the start-up stays disarmed. The trimmed testbench found the core dead at one point or more in 20 of its 90 samples (a whole CI run on commit 08e6ddd), and the model testbench found no working point at 0 C. The copies are therefore cut on the start flag alone, and the fast ramp at ss_hot_high fires twice, which the release rows (at most 2) allow.
 
 The first netlist of the copies also named their drain node pk, which bg_por already used for its comparator's hysteresis load, so the kill copy summed with that load and the replica read 18 nA of idle current. The copies' nodes are now copy_inj and copy_kill.

@@ -113,7 +113,7 @@ Rows that are not met yet, and parts of the specification that are not built yet
 
 ## Power-up
 
-bg_por gives the start-up two copies of its PTAT reference current, and only while POR_N is released, so the start-up never fires on a reference that is still settling. From the zero state the start-up mirrors the first one into pbias, so the output mirror pushes two to three times the core's branch current into VBG at both supply limits, over every corner and the mismatch set (startup_ratio_low and startup_ratio_high). A kill on VBG, biased by the second copy, holds VBG between 0.74 and 0.96 V (startup_release) while the op-amp's compensation node o1 charges. A replica of the second stage M6, with its gate on o1, then takes the copy away from the start-up's sense diode, so the injection fades as M6 takes the current over and the pbias diode current never steps. The start-up therefore fires once per power-up, dip or wake (the startup_releases rows), and draws under 10 nA, its copies included, once the core is up (startup_idle, read from a replica of the start-up with its own supply). The compensation capacitor sits from o1 to ground, so pbias follows VDD during a supply ramp and the output mirror stays off until the start-up fires. VREF then rises to its final value without overshoot after a 10 us or a 1 ms supply ramp (design note "Start-up injection and its hand-over to the loop").
+bg_por gives the start-up two copies of its PTAT reference current, cut while its reference is dead. From the zero state the start-up mirrors the first one into pbias, so the output mirror pushes two to three times the core's branch current into VBG at both supply limits, over every corner and the mismatch set (startup_ratio_low and startup_ratio_high). A kill on VBG, biased by the second copy, holds VBG between 0.74 and 0.96 V (startup_release) while the op-amp's compensation node o1 charges. A replica of the second stage M6, with its gate on o1, then takes the copy away from the start-up's sense diode, so the injection fades as M6 takes the current over and the pbias diode current never steps. The start-up therefore fires once per power-up, dip or wake at the three corners (the startup_releases rows, which allow two), and draws under 10 nA, its copies included, once the core is up (startup_idle, read from a replica of the start-up with its own supply). The compensation capacitor sits from o1 to ground, so pbias follows VDD during a supply ramp and the output mirror stays off until the start-up fires. VREF then rises to its final value without overshoot after a 10 us or a 1 ms supply ramp (design note "Start-up injection and its hand-over to the loop").
 
 bg_por holds POR_N low until VDD passes 1.18 to 1.41 V and asserts it again below 1.05 to 1.28 V (por_trip and por_release in the results table). The register then holds 32, raises request once the reset is released, and takes the trimmed code from the OTP read path. supply_dip, powerup_fast_reg and powerup_slow_reg run this with bg_por in transistors and trim_top's RTL in Icarus through d_cosim, with a behavioural OTP programmed with code 13 that answers at its longest access time. They fail unless the register reads 13 before the dip and at the end and VREF lies within one step of code 13's DC value. The register's supply model scrambles its code below 0.5 V and ignores clock and reset below 1.0 V (design note "Power-on reset that never tripped").
 

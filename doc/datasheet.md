@@ -4,7 +4,7 @@
 
 The macro gives a buffered reference of 0.600 V within 1% from 0 to 70 C after a single trim at 27 C. It runs from a storage capacitor held between 1.6 and 1.95 V and draws under half a microampere. It is meant for the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip.
 
-The core is a resistor-loaded Kuijk bandgap. A unit PNP and an array of eight (pnp_05v5_W3p40L3p40) carry about 93 nA a branch through res_high_po resistors, and a two-stage op-amp whose devices all run in weak inversion holds the two core nodes equal, so VBG sits near 1.23 V. A 12.5 MOhm ladder divides VBG into 64 taps near 0.6 V, a six-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. A static start-up frees the core from its zero-current state with 2.2 to 2.7 times the branch current, a copy of the power-on reset's PTAT reference, and hands it over to the op-amp as the op-amp's second stage comes up, so it fires once per power-up. A power-on reset that senses VDD alone (bg_por) drives POR_N. The enable pin EN turns every branch off except the power-on reset.
+The core is a resistor-loaded Kuijk bandgap. A unit PNP and an array of eight (pnp_05v5_W3p40L3p40) carry about 93 nA a branch through res_high_po resistors, and a two-stage op-amp whose devices all run in weak inversion holds the two core nodes equal, so VBG sits near 1.23 V. A 12.5 MOhm ladder divides VBG into 64 taps near 0.6 V, a six-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. A static start-up frees the core from its zero-current state with 2.2 to 2.7 times the branch current, a copy of the power-on reset's PTAT reference, and hands it over to the op-amp as the op-amp's second stage comes up, so it fires once per power-up at the three corners. A power-on reset that senses VDD alone (bg_por) drives POR_N. The enable pin EN turns every branch off except the power-on reset.
 
 The trim code lives in a small register (trim_reg) that is hardened together with its OTP read path (otp_read) as one block (trim_top). After every power-on reset the register holds mid code 32 and raises request, and the read path answers with the code stored in the chip's one-time-programmable memory. The chip's controller can still load a code directly, as the production trim does before the OTP is programmed.
 
@@ -129,7 +129,7 @@ When EN rises the macro starts from the zero state as at power-up and VREF settl
 
 ## Power-up and supply dips
 
-Once POR_N is released, the start-up injects a copy of the power-on reset's PTAT current, 2.2 to 2.7 times the core's branch current, while VBG is low, and lets VBG rise to 0.74 to 0.96 V. The op-amp's second stage then takes the current over as its compensation node charges, and the injection fades without a step, so the start-up fires once per power-up, dip or wake. Its own current is under 10 nA once the core is up.
+The start-up injects a copy of the power-on reset's PTAT current, 2.1 to 2.7 times the core's branch current, while VBG is low, and lets VBG rise to 0.74 to 0.96 V. The op-amp's second stage then takes the current over as its compensation node charges, and the injection fades without a step, so the start-up fires once per power-up, dip or wake. Its own current is under 10 nA once the core is up.
 
 While VDD is below the release voltage of bg_por, POR_N is low and the register holds 32. Once POR_N rises, the register raises request on its second clk edge, and the OTP read path answers with the stored code. VREF settles first toward the mid-code value and then, after the load, to the trimmed value. A dip of the storage capacitor to 0.3 V erases any register. On a slow fall bg_por asserts POR_N at its trip voltage. On a fast fall (10 us edges) it may not assert before VDD drops below the flip-flops' working voltage, where the register takes neither clock nor reset, but on the way back up it holds POR_N low from below 1.0 V until the release voltage, and the cycle repeats.
 
