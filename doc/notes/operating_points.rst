@@ -23,3 +23,28 @@ The trimmed bench reads its grid in one session, each point solved from the one 
 - With reltol 1e-6, tt sample 7 still read 0.76 mV low at 0 C and 1.8 V. The operating point before it had needed true gmin stepping, and ngspice then kept about 1 pS from every node to ground: the trim pin held at 1.8 V drew 1.8 pA through gate-only nodes, and the 12.5 MOhm ladder sagged by 0.8 mV. Solving again kept the same point. After a reset of the circuit and the same settings, the point read as its neighbours. The trimmed bench now carries a sentinel source on a node of its own, whose current is zero unless such a conductance is left, and resets and solves again when it is not.
 
 With both fixes a single run of trimmed at tt reads no point more than 0.2 mV from its neighbours at the other supplies, and the worst trimmed error at tt is 1.66 mV (tt sample 28).
+
+Points that stop before the core settles
+----------------------------------------
+
+Over 100 mismatch samples a corner, the trimmed bench gave up on one grid point in two samples at ss_cold and in one at ff_hot, and those samples read 1000 mV (``signoff sim signoff/ilmtrimbandgap.toml trimmed --corner ss_cold --samples 100 -j 2``, and the same with ``--corner ff_hot``). The point was 0 C and 1.95 V at ss_cold samples 34 and 78, and 0 C and 1.6 V at ff_hot sample 41. Newton, gmin stepping and source stepping failed there, and the transient operating point stopped with VREF 117, 346 and 281 mV below its tap. Each of the four tries started afresh and stopped at the same state, so solving again could not help.
+
+When the four tries fail, the bench now settles a 1 ms transient from the last good point, with the new temperature, supply and code applied, and solves the operating point again from the end of that transient. The equilibrium, sentinel and core checks apply to that final point as before. A point that still fails after two settled transients, the second from the end of the first, fails the sample. The bench prints each step, for example "trimmed: point 0 C 1.95 V solved again from a settled transient".
+
+An operating point in a running ngspice circuit cannot be given a starting point. The session therefore loads the deck a second time, with the node voltages as .ic cards for the transient (run with uic) or as .nodeset cards for the operating point, and removes that circuit afterwards. The deck sets the random seed, so the second circuit draws the sample's own mismatch. At ss_cold sample 1, 0 C and 1.6 V, the operating point of the first circuit, the end of a transient from 27 C and 1.8 V and the operating point from that end agreed within 1.2 nV.
+
+The same runs with the settled transients, and one at tt, gave these figures. At ss_cold and ff_hot only the settled samples changed.
+
+=============== ================== ========================== ========================================= =========
+Run             Samples at 1000 mV Worst error of the others  Points settled                            Wall time
+=============== ================== ========================== ========================================= =========
+ss_cold before  2 (34 and 78)      1.868 mV (sample 30)                                                 1695 s
+ss_cold after   0                  1.868 mV (sample 30)       samples 34 and 78 at 0 C and 1.95 V       1762 s
+ff_hot before   1 (41)             2.094 mV (sample 1)                                                  1787 s
+ff_hot after    0                  2.094 mV (sample 1)        sample 41 at 0 C and 1.6 V                1826 s
+tt after        0                  1.780 mV (sample 59)       none                                      1945 s
+=============== ================== ========================== ========================================= =========
+
+The settled samples read 0.781, 1.467 and 1.580 mV. At each settled point the step from the neighbouring supply matches the same step at the other temperatures within 0.01 mV.
+
+Two samples at ff_hot land on the second operating point of the extracted core described above, with a larger step than at trim_dac. Sample 41 reads 0.6 mV lower at 10 C and 1.8 or 1.95 V than at 1.6 V, where source stepping found the point. Sample 62 reads its chosen code 0.7 mV apart at the tap with and without the tester's load, so its tester shift is -0.545 mV, over the 0.3 mV limit (the limit row draws 30 samples only). These points pass every check and are not changed by the settled transient.
