@@ -27,7 +27,7 @@ With both fixes a single run of trimmed at tt reads no point more than 0.2 mV fr
 Points that stop before the core settles
 ----------------------------------------
 
-Over 100 mismatch samples a corner, the trimmed bench gave up on one grid point in two samples at ss_cold and in one at ff_hot, and those samples read 1000 mV (``signoff sim signoff/ilmtrimbandgap.toml trimmed --corner ss_cold --samples 100 -j 2``, and the same with ``--corner ff_hot``). The point was 0 C and 1.95 V at ss_cold samples 34 and 78, and 0 C and 1.6 V at ff_hot sample 41. Newton, gmin stepping and source stepping failed there, and the transient operating point stopped with VREF 117, 346 and 281 mV below its tap. Each of the four tries started afresh and stopped at the same state, so solving again could not help.
+Over 100 mismatch samples a corner, the trimmed bench gave up on one grid point in two samples at ss_cold and in one at ff_hot, and those samples read 1000 mV (``signoff sim signoff/ilmtrimbandgap.toml trimmed --corner ss_cold --samples 100 -j 2``, and the same with ``--corner ff_hot``, on the netlists of commit 822b22e, before the fifth start-up). The point was 0 C and 1.95 V at ss_cold samples 34 and 78, and 0 C and 1.6 V at ff_hot sample 41. Newton, gmin stepping and source stepping failed there, and the transient operating point stopped with VREF 117, 346 and 281 mV below its tap. Each of the four tries started afresh and stopped at the same state, so solving again could not help.
 
 When the four tries fail, the bench now settles a 1 ms transient from the last good point, with the new temperature, supply and code applied, and solves the operating point again from the end of that transient. The equilibrium, sentinel and core checks apply to that final point as before. A point that still fails after two settled transients, the second from the end of the first, fails the sample. The bench prints each step, for example "trimmed: point 0 C 1.95 V solved again from a settled transient".
 
@@ -48,3 +48,5 @@ tt after        0                  1.780 mV (sample 59)       none              
 The settled samples read 0.781, 1.467 and 1.580 mV. At each settled point the step from the neighbouring supply matches the same step at the other temperatures within 0.01 mV.
 
 Two samples at ff_hot land on the second operating point of the extracted core described above, with a larger step than at trim_dac. Sample 41 reads 0.6 mV lower at 10 C and 1.8 or 1.95 V than at 1.6 V, where source stepping found the point. Sample 62 reads its chosen code 0.7 mV apart at the tap with and without the tester's load, so its tester shift is -0.545 mV, over the 0.3 mV limit (the limit row draws 30 samples only). These points pass every check and are not changed by the settled transient.
+
+On the netlists with the fifth start-up, two of the 60 samples of a trimmed run at tt and ss_cold failed such a point in the same way (tt sample 2 at 10 C and 1.6 V, ss_cold sample 7 at 0 C and 1.8 V, VREF 245 and 224 mV below its tap), and both were solved again from a settled transient (signoff sim of trimmed with 30 samples on commit efeed99). The record of 100 samples a corner on the current netlists is runs/trimmed_100.txt.
