@@ -49,4 +49,4 @@ The settled samples read 0.781, 1.467 and 1.580 mV. At each settled point the st
 
 Two samples at ff_hot land on the second operating point of the extracted core described above, with a larger step than at trim_dac. Sample 41 reads 0.6 mV lower at 10 C and 1.8 or 1.95 V than at 1.6 V, where source stepping found the point. Sample 62 reads its chosen code 0.7 mV apart at the tap with and without the tester's load, so its tester shift is -0.545 mV, over the 0.3 mV limit (the limit row draws 30 samples only). These points pass every check and are not changed by the settled transient.
 
-On the netlists with the fifth start-up, two of the 60 samples of a trimmed run at tt and ss_cold failed such a point in the same way (tt sample 2 at 10 C and 1.6 V, ss_cold sample 7 at 0 C and 1.8 V, VREF 245 and 224 mV below its tap), and both were solved again from a settled transient (signoff sim of trimmed with 30 samples on commit efeed99). The record of 100 samples a corner on the current netlists is runs/trimmed_100.txt.
+On the netlists with the fifth start-up, two of the 60 samples of a trimmed run at tt and ss_cold failed such a point in the same way (tt sample 2 at 10 C and 1.6 V, ss_cold sample 7 at 0 C and 1.8 V, VREF 245 and 224 mV below its tap, signoff sim of trimmed with 30 samples at tt and ss_cold on commit 89860af, before the settled transients). On commit efeed99 both points were solved again from a settled transient, and the two samples read 1.47 and 1.32 mV. The record of 100 samples a corner on the current netlists is runs/trimmed_100.txt.
