@@ -25,8 +25,8 @@ def section(report, table, run):
         BEGIN,
         f"Figures from {run}, with verdict {verdict}. Every bench simulates the drawn core "
         "(bg_pnp_array, bg_res and bg_inpair) as extracted from its layout with its capacitance, "
-        "and the rest of the macro (start-up, the op-amp's tail, second stage and output mirror, "
-        "ladder, buffer) from its transistor-level schematic. The status column says "
+        "and the rest of the macro (the op-amp's stage bg_opstage, ladder, buffer, start-up and "
+        "power-on reset) from its transistor-level schematic. The status column says "
         "'on the schematic' wherever part of the macro is still schematic.",
         "",
         rows,
