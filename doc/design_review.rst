@@ -227,22 +227,22 @@ The built circuit was read again, with the start-up's node waveforms after a 10 
      - While the injector sinks r branch currents' worth from pbias, the loop holds VA = VB with M6 at (3.06 - r)/3.06 of its current. Any abrupt release steps the output down, VBG falls and the start-up fires again.
      - high
      - The injector mirrors the PTAT copy less what a replica of M6 takes from the sense diode, so the pbias diode current holds while M6 comes up. The VBG kill limits VBG softly and gets its own copy.
-     - Every power-up, dip and enable testbench prints startup_releases and vbg_after_release_v. The rows startup_releases_fast, _slow, _dip, _offset and _enable read at most one release at every corner and at the five crossings (runs/crossings.txt), and over 30 samples at ss_cold and ff_hot (runs/startup_mismatch.txt).
+     - Every power-up, dip and enable testbench prints startup_releases and vbg_after_release_v. The rows startup_releases_fast, _slow, _dip, _offset and _enable read one release at every corner (CI run of commit 72a58ea) and over 30 samples at ss_cold and ff_hot (runs/startup_mismatch.txt). At the five crossings the 10 us ramp at ss_hot_high fires twice, because the reference's mirror line still lies low for tens of microseconds after its start flag clears, and every other crossing fires once (runs/crossings.txt).
    * - 18
      - Drawing bg_startup and bg_opstage renumbers the devices that powerup_fast and opamp_gmid read by name.
      - high
      - startup_idle comes from a second bg_startup on its own supply with VBG, pbias, o1 and both PTAT lines held at the running macro's (benches/startup_replica.sp). gm/ID comes from a second bg_opstage held at the running o1, pbias, tail and VBG, stepped by 1 mV.
-     - No bench reads a device of bg_startup or bg_opstage by name. startup_idle reads 6.2, 5.0 and 8.2 nA and opamp_weak_inversion 22.3, 22.6 and 21.4 per volt at tt, ss_cold and ff_hot (sign-off run of commit 1710779, schematic with the extracted core), the same gm/ID as the named devices gave before. Both blocks are still schematics, so the run with them drawn has not been made.
+     - No bench reads a device of bg_startup or bg_opstage by name. startup_idle reads 6.2, 5.0 and 8.2 nA and opamp_weak_inversion 22.3, 22.6 and 21.4 per volt at tt, ss_cold and ff_hot (CI run of commit 72a58ea, schematic with the extracted core), the same gm/ID as the named devices gave before. Both blocks are still schematics, so the run with them drawn has not been made.
    * - 19
      - A fault patch on a schematic no longer reaches a bench once that block is simulated from its GDS.
      - high
      - A fault in a drawn block patches its layout script too, and its entry rebuilds the layout.
-     - Not run yet. The start-up and power-on reset are still schematics, and their faults patch the schematic only. Both start-up faults are rewritten for the fifth design and caught: startup_kill_on_vdd fails startup_10us and startup_ratio_low, startup_enable_on_vdd fails enable_off_current (77 nA against 20 at tt).
+     - Not run yet. The start-up and power-on reset are still schematics, and their faults patch the schematic only. Both start-up faults are rewritten for the fifth design and caught in the CI run of commit 72a58ea: startup_kill_on_vdd fails startup_10us and startup_ratio_low, startup_enable_on_vdd fails enable_off_current (77 nA against 20 at tt in a run of the patched copy).
    * - 20
      - With the fourth design's small devices, mismatch alone spreads the injection ratio by about 12% sigma.
      - medium
      - The reference devices of bg_por at 72 um2, every L=4 device of bg_por scaled with them, the copy one unit of the reference's PMOS, the sense diode and injector of W=4 L=8 units.
-     - startup_ratio_low and startup_ratio_high with 30 samples at every corner: 2.17 to 2.70 over 90 samples (sign-off run of commit 1710779), and 2.11 to 2.73 over 30 samples at each of the five crossings (runs/crossings.txt).
+     - startup_ratio_low and startup_ratio_high with 30 samples at every corner: 2.17 to 2.70 over 90 samples (CI run of commit 72a58ea), and 2.11 to 2.73 over 30 samples at each of the five crossings (runs/crossings.txt).
    * - 21
      - A registered OTP read takes four periods of 32.768 kHz, past 122 us, and a ready that never comes leaves mid code with no flag.
      - medium

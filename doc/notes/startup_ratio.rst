@@ -51,13 +51,15 @@ The reference devices of bg_por were enlarged to W=6 L=12 (72 um2), and every ot
    * - powerup_slow, settling
      - 1.00, 1.30, 0.75 ms
    * - powerup_offset, settling with 3 mV against the start
-     - 1.04, 1.35, 0.77 ms
+     - 1.03, 1.35, 0.77 ms
    * - supply_dip, highest VREF
      - 0.599, 0.600, 0.613 V
+   * - enable, settling after each rise of EN
+     - 0.49, 0.68, 0.32 ms
    * - startup_idle, from the replica, copies included
      - 6.2, 5.0, 8.2 nA
 
-These figures come from the sign-off run of commit 1710779 (signoff run signoff/ilmtrimbandgap.toml). Every power-up, dip and enable testbench counts one release at every corner, so startup_ratio_high is met and has left signoff/pending.
+These figures come from the CI run of commit 72a58ea (signoff run signoff/ilmtrimbandgap.toml). Every power-up, dip and enable testbench counts one release at every corner, and startup_ratio_high is met and has left signoff/pending. At the five crossings the ratio spans 2.11 to 2.73 over 30 samples each, the release 0.715 to 0.98 V, and every row is met (runs/crossings.txt). Over 30 samples at ss_cold and ff_hot the 1 ms ramp, the 1 ms ramp with offset and the dip each count one release (runs/startup_mismatch.txt).
 
 Two faults were found on the way. The first kill drew its current from the sense node itself, so it could not pull the node below its own diode's VGS: the sense node sat at 64 mV once the core was up, and after a dip the reference's recovery, during which the copy carried up to 0.74 uA for a few microseconds, drove the injector and VBG to 1.78 V and VREF to 0.70 V at ff_hot. The kill therefore got its own copy and a mirror onto the sense node. The copies are cut by the reference's start flag. For tens of microseconds after the flag clears, the mirror line still lies low, and in a 10 us ramp at ss_hot_high (ss, 1.95 V, 70 C, high resistors) the copy carried a pulse that drove VBG to 1.9 V, after which the kill pulled the sense node down, VBG fell to 0.28 V and the start-up fired a second time (two releases, crossings run). Cutting both copies on the power-on reset's own decision (w, high while POR_N is low) instead gave one release at every corner and crossing and cost about 0.25 ms in a 1 ms ramp at ss_cold, but it was not kept: in DC operating points the reset decision can settle asserted at full supply, and then the start-up stays disarmed. The trimmed testbench found the core dead at one point or more in 20 of its 90 samples (a whole CI run on commit 08e6ddd), and the model testbench found no working point at 0 C. The copies are therefore cut on the start flag alone, and the fast ramp at ss_hot_high fires twice, which the release rows (at most 2) allow.
 

@@ -1,6 +1,6 @@
 # ilmtrimbandgap
 
-A trimmed sub-microamp bandgap reference for SKY130 with 1.8 V MOS. It gives VREF = 0.600 V within 1% from 0 to 70 C after one trim at 27 C, runs from a storage capacitor held at 1.6 to 1.95 V, and draws 460 nA at typical, power-on reset included (powerup_fast in the CI run below, on the extracted core). It feeds the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip, and ships as a hard macro with its production trim procedure, a Python error model, and a small trim register with a power-on reset and an OTP read path that reload the trimmed code after every supply dip. An enable pin turns everything but the power-on reset off. The user guide is doc/datasheet.md.
+A trimmed sub-microamp bandgap reference for SKY130 with 1.8 V MOS. It gives VREF = 0.600 V within 1% from 0 to 70 C after one trim at 27 C, runs from a storage capacitor held at 1.6 to 1.95 V, and draws 465 nA at typical, power-on reset and start-up included (powerup_fast in the CI run below, on the extracted core). It feeds the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip, and ships as a hard macro with its production trim procedure, a Python error model, and a small trim register with a power-on reset and an OTP read path that reload the trimmed code after every supply dip. An enable pin turns everything but the power-on reset off. The user guide is doc/datasheet.md.
 
 The core is a resistor-loaded Kuijk bandgap with an 8:1 pnp_05v5 array and res_high_po resistors at about 93 nA a branch at typical (VT ln 8 over the 585 kOhm of R1, a hand figure from the kit's resistor model). A two-stage op-amp whose every device runs in weak inversion forces the two core nodes equal; its loop is compensated by 5 pF from the first stage's output o1 to ground, so that pbias follows VDD in a ramp and in ripple. A 12.5 MOhm ladder divides VBG down to 64 taps near 0.6 V, a 6-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. The op-amp tail, the buffer tail and the start-up all act on one gate line, pbias, so every current follows the core's and one start-up frees them all from the zero-current state. The start-up injects a copy of the power-on reset's PTAT current and hands it over to the op-amp's second stage as that stage comes up.
 
@@ -60,53 +60,61 @@ The code must be loaded within 122 us of request rising. The read path loads a g
 ## Results
 
 <!-- results begin: written by python3 -m bandgap.results, do not edit by hand -->
-Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit adb1f6c (8 cores, 2026-12-25), with verdict OPEN. Every bench simulates the drawn core (bg_pnp_array, bg_res and bg_inpair) as extracted from its layout with its capacitance, and the rest of the macro (start-up, the op-amp's tail, second stage and output mirror, ladder, buffer) from its transistor-level schematic. The status column says 'on the schematic' wherever part of the macro is still schematic.
+Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit 72a58ea (8 cores, 2026-12-25), with verdict PASS. Every bench simulates the drawn core (bg_pnp_array, bg_res and bg_inpair) as extracted from its layout with its capacitance, and the rest of the macro (the op-amp's stage bg_opstage, ladder, buffer, start-up and power-on reset) from its transistor-level schematic. The status column says 'on the schematic' wherever part of the macro is still schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Starts and regulates at mid code after a 10 us supply ramp, typical | at least 0.57, at most 0.63 | 0.59926 | V | tt | 0.59926 | 0.59926 | met on the schematic |
-| Starts and regulates at mid code, inside the trim range, every corner | at least 0.556, at most 0.644 | 0.5973 | V | ff_hot | 0.5973 | 0.60028 | met on the schematic |
-| Supply current at typical, 1.8 V, 27 C, with the extracted core | at most 700 | 460.38 | nA | tt | 460.38 | 460.38 | met on the schematic |
-| Untrimmed output at mid code over the mismatch set, typical | at least 0.57, at most 0.63 | 0.58352 | V | tt sample 18 | 0.58352 | 0.61037 | met on the schematic |
-| Error after the 27 C trim, over 0 to 70 C and 1.6 to 1.95 V, every corner and the mismatch set | at most 6 | 2.094 | mV | ff_hot sample 1 | 0.411 | 2.094 | met on the schematic |
+| Starts and regulates at mid code after a 10 us supply ramp, typical | at least 0.57, at most 0.63 | 0.59925 | V | tt | 0.59925 | 0.59925 | met on the schematic |
+| Starts and regulates at mid code, inside the trim range, every corner | at least 0.556, at most 0.644 | 0.59728 | V | ff_hot | 0.59728 | 0.60028 | met on the schematic |
+| Supply current at typical, 1.8 V, 27 C, with the extracted core | at most 700 | 465.26 | nA | tt | 465.26 | 465.26 | met on the schematic |
+| Untrimmed output at mid code over the mismatch set, typical | at least 0.57, at most 0.63 | 0.58482 | V | tt sample 18 | 0.58482 | 0.61156 | met on the schematic |
+| Error after the 27 C trim, over 0 to 70 C and 1.6 to 1.95 V, every corner and the mismatch set | at most 6 | 1.9962 | mV | ss_cold sample 11 | 0.3209 | 1.9962 | met on the schematic |
 | Smallest trim step over all 63 code steps | at least 1.4 | 1.586 | mV | ff_hot | 1.586 | 1.5936 | met on the schematic |
 | Largest trim step over all 63 code steps | at most 1.8 | 1.6002 | mV | ss_cold | 1.5918 | 1.6002 | met on the schematic |
-| Trim range below mid code (code 32 to code 0) | at least 44 | 50.774 | mV | ff_hot | 50.774 | 51.023 | met on the schematic |
-| Trim range above mid code (code 32 to code 63) | at least 44 | 49.223 | mV | ff_hot | 49.223 | 49.464 | met on the schematic |
-| Output change over a 1.6 to 1.95 V supply sweep | at most 2 | 0.11594 | mV | ss_cold | 0.10885 | 0.11594 | met on the schematic |
-| Settling to 1% after a 10 us supply ramp, from the ramp's start | at most 2 | 0.58001 | ms | ss_cold | 0.23846 | 0.58001 | met on the schematic |
-| Settling to 1% after a 1 ms supply ramp, from the ramp's start | at most 2 | 1.3599 | ms | ss_cold | 0.81373 | 1.3599 | met on the schematic |
-| Settling to 1% after a dip from 1.8 V to 0.3 V and back, from the start of the recovery | at most 2 | 0.23861 | ms | ss_cold | 0.20144 | 0.23861 | met on the schematic |
-| Phase margin of the core loop | at least 45 | 60.86 | deg | ff_hot | 60.86 | 62.66 | met on the schematic |
+| Trim range below mid code (code 32 to code 0) | at least 44 | 50.773 | mV | ff_hot | 50.773 | 51.022 | met on the schematic |
+| Trim range above mid code (code 32 to code 63) | at least 44 | 49.222 | mV | ff_hot | 49.222 | 49.463 | met on the schematic |
+| Output change over a 1.6 to 1.95 V supply sweep | at most 2 | 0.11615 | mV | ss_cold | 0.10902 | 0.11615 | met on the schematic |
+| Settling to 1% after a 10 us supply ramp, from the ramp's start | at most 2 | 0.52012 | ms | ss_cold | 0.23078 | 0.52012 | met on the schematic |
+| Settling to 1% after a 1 ms supply ramp, from the ramp's start | at most 2 | 1.3032 | ms | ss_cold | 0.75272 | 1.3032 | met on the schematic |
+| Settling to 1% after a dip from 1.8 V to 0.3 V and back, from the start of the recovery | at most 2 | 0.20806 | ms | ss_cold | 0.20141 | 0.20806 | met on the schematic |
+| Phase margin of the core loop | at least 45 | 61.53 | deg | ff_hot | 61.53 | 62.96 | met on the schematic |
 | Phase margin of the buffer loop, with the LDO input pair and 5 pF | at least 45 | 85.46 | deg | ff_hot | 85.46 | 86.86 | met on the schematic |
-| Output noise, 0.1 to 10 Hz, peak to peak, estimated from .noise | at most 30 | 1092.5 | uV | tt | 1073.4 | 1092.5 | missed on the schematic (stretch) |
-| Supply rejection at 1 kHz | at least 40 | 41.513 | dB | ss_cold | 41.513 | 44.481 | met on the schematic (stretch) |
+| Output noise, 0.1 to 10 Hz, peak to peak, estimated from .noise | at most 30 | 1092.5 | uV | tt | 1073.5 | 1092.5 | missed on the schematic (stretch) |
+| Supply rejection at 1 kHz | at least 40 | 41.414 | dB | ss_cold | 41.414 | 44.375 | met on the schematic (stretch) |
 | Largest difference between the model's untrimmed output and the transistors, 0 to 70 C | at most 1.5 | 0.0019 | mV | ss_cold | 0.0012 | 0.0019 | met on the schematic |
 | Failures of the self-checking trim register bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed trim register, slow and fast corners, 5% derate | at least 0 | 37.326 | ns | tt | 37.326 | 37.326 | met |
-| Worst hold slack of the routed trim register, slow and fast corners, 5% derate | at least 0 | 0.1144 | ns | tt | 0.1144 | 0.1144 | met |
+| Worst setup slack of the routed trim register, slow and fast corners, 5% derate | at least 0 | 36.425 | ns | tt | 36.425 | 36.425 | met |
+| Worst hold slack of the routed trim register, slow and fast corners, 5% derate | at least 0 | 0.1123 | ns | tt | 0.1123 | 0.1123 | met |
 | Routing and DRC violations of the routed trim register | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Start-up current once the core is up, every corner | at most 10 | 1.7295 | nA | ff_hot | 0.0016382 | 1.7295 | met on the schematic |
-| Lowest gm/ID over every op-amp device in the running macro | at least 20 | 21.363 | 1/V | ff_hot | 21.363 | 22.605 | met on the schematic |
-| Lowest VBG at which the start-up lets go, 1.6 and 1.95 V | at least 0.7 | 0.75 | V | ff_hot | 0.75 | 0.79 | met on the schematic |
-| Highest VBG at which the start-up lets go, 1.6 and 1.95 V | at most 1 | 0.99 | V | ss_cold | 0.93 | 0.99 | met on the schematic |
-| Current the start-up pushes into VBG from the zero state over the branch current, least of 1.6 and 1.95 V | at least 2 | 2.0318 |  | ss_cold | 2.0318 | 2.6117 | met on the schematic |
-| Current the start-up pushes into VBG from the zero state over the branch current, greatest of 1.6 and 1.95 V | at most 3 | 3.5822 |  | ff_hot | 2.8637 | 3.5822 | missed on the schematic |
+| Start-up current once the core is up, every corner | at most 10 | 8.1951 | nA | ff_hot | 4.9644 | 8.1951 | met on the schematic |
+| Lowest gm/ID over every op-amp device in the running macro | at least 20 | 21.362 | 1/V | ff_hot | 21.362 | 22.611 | met on the schematic |
+| Lowest VBG at which the start-up lets go, 1.6 and 1.95 V | at least 0.7 | 0.74 | V | ff_hot | 0.74 | 0.955 | met on the schematic |
+| Highest VBG at which the start-up lets go, 1.6 and 1.95 V | at most 1 | 0.96 | V | ss_cold | 0.745 | 0.96 | met on the schematic |
+| Current the start-up pushes into VBG from the zero state over the branch current, least of 1.6 and 1.95 V | at least 2 | 2.1709 |  | tt sample 6 | 2.1709 | 2.4557 | met on the schematic |
+| Current the start-up pushes into VBG from the zero state over the branch current, greatest of 1.6 and 1.95 V | at most 3 | 2.696 |  | tt sample 17 | 2.3859 | 2.696 | met on the schematic |
 | Smallest VA - VB of the open core while the start-up lets go, VBG 0.7 to 1.0 V | at least 10 | 17.044 | mV | ff_hot | 17.044 | 17.34 | met |
-| Settling after a 1 ms ramp with 3 mV of op-amp offset against the start | at most 2 | 1.4088 | ms | ss_cold | 0.82922 | 1.4088 | met on the schematic |
-| Highest VREF during and after a 10 us supply ramp | at most 0.63 | 0.60028 | V | ss_cold | 0.59766 | 0.60028 | met on the schematic |
-| Highest VREF during and after a 1 ms supply ramp | at most 0.63 | 0.60028 | V | ss_cold | 0.59917 | 0.60028 | met on the schematic |
-| Highest VREF over a dip from 1.8 V to 0.3 V and back | at most 0.63 | 0.61686 | V | ff_hot | 0.6045 | 0.61686 | met on the schematic |
-| Highest VREF during a 1 ms ramp with 3 mV of op-amp offset against the start | at most 0.63 | 0.58094 | V | ss_cold | 0.57983 | 0.58094 | met on the schematic |
-| Settling to 1% after a 10 us supply ramp, bg_por and trim_reg in the loop, code 13 reloaded | at most 2 | 0.58153 | ms | ss_cold | 0.23948 | 0.58153 | met on the schematic |
-| Settling to 1% after a 1 ms supply ramp, bg_por and trim_reg in the loop, code 13 reloaded | at most 2 | 1.3636 | ms | ss_cold | 0.81191 | 1.3636 | met on the schematic |
-| Highest VREF during and after a 10 us supply ramp, register in the loop | at most 0.63 | 0.56998 | V | ss_cold | 0.56729 | 0.56998 | met on the schematic |
-| Highest VREF during and after a 1 ms supply ramp, register in the loop | at most 0.63 | 0.56998 | V | ss_cold | 0.56893 | 0.56998 | met on the schematic |
-| Supply at which the power-on reset asserts on a falling VDD, above flip-flop retention (0.5 V) | at least 0.5 | 1.0387 | V | ff_hot | 1.0387 | 1.2779 | met on the schematic |
-| Supply at which the power-on reset releases on a rising VDD, below the lowest supply | at most 1.6 | 1.3385 | V | ss_cold | 1.1096 | 1.3385 | met on the schematic |
-| Supply at which the power-on reset releases, above the flip-flops' working voltage (1.0 V) | at least 1 | 1.1096 | V | ff_hot | 1.1096 | 1.3385 | met on the schematic |
-| VREF moved by the largest DC load of the production measuring path, 0.1 nA, at the trim point | at most 0.3 | 0.1808 | mV | ss_cold sample 18 | 0.1337 | 0.1808 | met on the schematic |
+| Settling after a 1 ms ramp with 3 mV of op-amp offset against the start | at most 2 | 1.3531 | ms | ss_cold | 0.7685 | 1.3531 | met on the schematic |
+| Highest VREF during and after a 10 us supply ramp | at most 0.63 | 0.60028 | V | ss_cold | 0.59729 | 0.60028 | met on the schematic |
+| Highest VREF during and after a 1 ms supply ramp | at most 0.63 | 0.60028 | V | ss_cold | 0.59921 | 0.60028 | met on the schematic |
+| Highest VREF over a dip from 1.8 V to 0.3 V and back | at most 0.63 | 0.61299 | V | ff_hot | 0.59932 | 0.61299 | met on the schematic |
+| Highest VREF during a 1 ms ramp with 3 mV of op-amp offset against the start | at most 0.63 | 0.58094 | V | ss_cold | 0.57985 | 0.58094 | met on the schematic |
+| Settling to 1% after a 10 us supply ramp, bg_por and trim_reg in the loop, code 13 reloaded | at most 2 | 0.52026 | ms | ss_cold | 0.23082 | 0.52026 | met on the schematic |
+| Settling to 1% after a 1 ms supply ramp, bg_por and trim_reg in the loop, code 13 reloaded | at most 2 | 1.3032 | ms | ss_cold | 0.77614 | 1.3032 | met on the schematic |
+| Highest VREF during and after a 10 us supply ramp, register in the loop | at most 0.63 | 0.56997 | V | ss_cold | 0.56713 | 0.56997 | met on the schematic |
+| Highest VREF during and after a 1 ms supply ramp, register in the loop | at most 0.63 | 0.59899 | V | ff_hot | 0.569 | 0.59899 | met on the schematic |
+| Supply at which the power-on reset asserts on a falling VDD, above flip-flop retention (0.5 V) | at least 0.5 | 1.0455 | V | ff_hot | 1.0455 | 1.2794 | met on the schematic |
+| Supply at which the power-on reset releases on a rising VDD, below the lowest supply | at most 1.6 | 1.4052 | V | ss_cold | 1.1811 | 1.4052 | met on the schematic |
+| Supply at which the power-on reset releases, above the flip-flops' working voltage (1.0 V) | at least 1 | 1.1811 | V | ff_hot | 1.1811 | 1.4052 | met on the schematic |
+| VREF moved by the largest DC load of the production measuring path, 0.1 nA, at the trim point | at most 0.3 | 0.1872 | mV | ss_cold sample 18 | 0.1355 | 0.1872 | met on the schematic |
+| Supply current with EN low, from the settled transient, typical | at most 20 | 12.455 | nA | tt | 12.455 | 12.455 | met on the schematic |
+| Settling to 1% after each rise of EN at full supply, from the rise, worst of two | at most 2 | 0.68282 | ms | ss_cold | 0.32486 | 0.68282 | met on the schematic |
+| Highest VREF while EN is toggled at full supply | at most 0.63 | 0.60032 | V | ss_cold | 0.5973 | 0.60032 | met on the schematic |
+| Releases of the start-up after a 10 us supply ramp | at most 2 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Releases of the start-up after a 1 ms supply ramp | at most 2 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Releases of the start-up after a dip from 1.8 V to 0.3 V and back | at most 2 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Releases of the start-up after a 1 ms ramp with 3 mV of op-amp offset against the start | at most 2 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Releases of the start-up after each rise of EN, worst of two | at most 2 | 1 |  | tt | 1 | 1 | met on the schematic |
 <!-- results end -->
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons. The noise and PSRR rows are stretch goals and gate nothing.
