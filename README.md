@@ -166,7 +166,7 @@ The PDK is read from `$PDK_ROOT/sky130A`.
 | `make test` | The test command: checks the generated netlists, draws the core, builds the register's Icarus image and the gm/ID tables, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make layout` | The GDS of bg_pnp_array, bg_res and bg_inpair from the gdstk scripts in layout/, into build/gds/ |
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss_cold and ff_hot, in build/gmid/ |
-| `make cosim` | The register's Icarus image for d_cosim, in build/cosim/ |
+| `make cosim` | The Icarus image of the register with its OTP read path and the OTP model for d_cosim, in build/cosim/ |
 | `make yield` | The trimmed-yield study on the model, into runs/yield.txt and doc/figures/yield.png |
 | `make datasheet` | The datasheet's curves and layout views from a sign-off run (RUN, default build/signoff/ilmtrimbandgap), into doc/figures/ |
 
