@@ -60,7 +60,7 @@ The code must be loaded within 122 us of request rising. The read path loads a g
 ## Results
 
 <!-- results begin: written by python3 -m bandgap.results, do not edit by hand -->
-Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit 72a58ea (8 cores, 2026-12-25), with verdict PASS. Every bench simulates the drawn core (bg_pnp_array, bg_res and bg_inpair) as extracted from its layout with its capacitance, and the rest of the macro (the op-amp's stage bg_opstage, ladder, buffer, start-up and power-on reset) from its transistor-level schematic. The status column says 'on the schematic' wherever part of the macro is still schematic.
+Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit 4f66d59 (8 cores, 2026-12-25), with verdict PASS. Every bench simulates the drawn core (bg_pnp_array, bg_res and bg_inpair) as extracted from its layout with its capacitance, and the rest of the macro (the op-amp's stage bg_opstage, ladder, buffer, start-up and power-on reset) from its transistor-level schematic. The status column says 'on the schematic' wherever part of the macro is still schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

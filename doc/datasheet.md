@@ -63,7 +63,7 @@ The code must be loaded within 122 us of request rising. The read path loads a g
 ## Electrical characteristics
 
 <!-- characteristics begin: written by python3 -m bandgap.datasheet, do not edit by hand -->
-Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit 72a58ea (8 cores, 2026-12-25). Minimum and maximum are the least and greatest over the corners (and mismatch samples where the conditions say so), typical is the tt value.
+Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit 4f66d59 (8 cores, 2026-12-25). Minimum and maximum are the least and greatest over the corners (and mismatch samples where the conditions say so), typical is the tt value.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | From |
 |---|---|---|---|---|---|---|
