@@ -267,7 +267,7 @@ The built circuit was read again, with the start-up's node waveforms after a 10 
      - Over 100 samples a corner the trimmed bench gave up on one DC point in about 1% of samples at ss_cold and ff_hot, and read 1000 mV for a sample whose transient settles within 0.5 mV of 0.600 V.
      - medium
      - When the four tries at an operating point fail, bandgap/trimmed.py settles a 1 ms transient from the last good point with the new temperature, supply and code, and solves the operating point again from its end, twice at most. Every check applies to the final point, and a point that still fails fails its sample.
-     - trimmed with 100 samples at ss_cold and ff_hot on the netlists before the fifth start-up: 2 and 1 samples at 1000 mV before the fix, none after, worst 1.87 and 2.09 mV (design note "Operating points that are not equilibria"). On the current netlists: T100_RESULT
+     - trimmed with 100 samples at ss_cold and ff_hot on the netlists before the fifth start-up: 2 and 1 samples at 1000 mV before the fix, none after, worst 1.87 and 2.09 mV (design note "Operating points that are not equilibria"). On the current netlists, 100 samples a corner: no sample at 1000 mV, seven points in seven samples solved again from a settled transient, worst trimmed error 2.26, 2.00 and 2.29 mV and tester shift at most 0.187 mV at tt, ss_cold and ff_hot (runs/trimmed_100.txt).
 
 Open question of the plan
 -------------------------
