@@ -7,14 +7,14 @@ vsup sup 0 {vdd}
 rsup sup vdd 10
 
 * macro closed at the core, opened at the buffer output
-xcore vdd vbg vbg pbias o1 en en_n 0 0 bg_core
+xcore vdd vbg vbg pbias o1 on off 0 0 bg_core
 vinj fb vref dc 0 ac 1
 iinj 0 vref dc 0 ac 0
-xstart vdd vbg pbias o1 ptat ptat_kill en en_n 0 0 bg_startup
+xstart vdd vbg pbias o1 ptat ptat_kill en on off 0 0 bg_startup
 xpor vdd por_n ptat ptat_kill 0 0 bg_por
 .include benches/enable_high.sp
 xtrim vbg 0 0 0 0 0 t5 vtap vdd 0 0 bg_trim
-xbuf vtap fb vref pbias en_n vdd 0 0 bg_buffer
+xbuf vtap fb vref pbias off vdd 0 0 bg_buffer
 cwtap vtap 0 50f
 cwref vref 0 100f
 xload vref 0 bench_load

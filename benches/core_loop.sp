@@ -7,14 +7,14 @@ vsup sup 0 {vdd}
 rsup sup vdd 10
 
 * macro opened at the core output, drive on the driver side
-xcore vdd drive vbg pbias o1 en en_n 0 0 bg_core
+xcore vdd drive vbg pbias o1 on off 0 0 bg_core
 vinj vbg drive dc 0 ac 1
 iinj 0 drive dc 0 ac 0
-xstart vdd vbg pbias o1 ptat ptat_kill en en_n 0 0 bg_startup
+xstart vdd vbg pbias o1 ptat ptat_kill en on off 0 0 bg_startup
 xpor vdd por_n ptat ptat_kill 0 0 bg_por
 .include benches/enable_high.sp
 xtrim vbg 0 0 0 0 0 t5 vtap vdd 0 0 bg_trim
-xbuf vtap vref vref pbias en_n vdd 0 0 bg_buffer
+xbuf vtap vref vref pbias off vdd 0 0 bg_buffer
 cwtap vtap 0 50f
 cwref vref 0 100f
 xload vref 0 bench_load

@@ -9,15 +9,15 @@ rsup sup vdd 10
 * core built from its leaves, 3 sigma of offset in series with the op-amp's A input
 * The offset lowers the push that VA - VB gives below the working point.
 vos ain a dc -3m
-xamp ain b vbg pbias o1 en en_n vdd 0 0 bg_opamp
+xamp ain b vbg pbias o1 on off vdd 0 0 bg_opamp
 xres vbg a b c 0 bg_res
 xpnp a c 0 0 bg_pnp_array
 cwvbg vbg 0 60f
 
 * rest of the macro as in bandgap
-xstart vdd vbg pbias o1 ptat ptat_kill en en_n 0 0 bg_startup
+xstart vdd vbg pbias o1 ptat ptat_kill en on off 0 0 bg_startup
 xtrim vbg t0 t1 t2 t3 t4 t5 vtap vdd 0 0 bg_trim
-xbuf vtap vref vref pbias en_n vdd 0 0 bg_buffer
+xbuf vtap vref vref pbias off vdd 0 0 bg_buffer
 xpor vdd por_n ptat ptat_kill 0 0 bg_por
 .include benches/enable_high.sp
 cwtap vtap 0 50f

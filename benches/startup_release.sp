@@ -18,7 +18,7 @@ xd4 pbs pbs vdds vdds sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 
 vinj pbs injected 0
 vo1s o1s 0 0
 xpors vdds pors ptats ptats_kill 0 0 bg_por
-xstart vdds vbgs injected o1s ptats ptats_kill vdds ens_n 0 0 bg_startup
+xstart vdds vbgs injected o1s ptats ptats_kill vdds ens_on ens_off 0 0 bg_startup
 
 .control
 

@@ -13,4 +13,4 @@ erep_ptat rep_ptat_h 0 xbg.ptat 0 1
 vrep_ptat rep_ptat_h rep_ptat 0
 erep_kill rep_kill_h 0 xbg.ptat_kill 0 1
 vrep_kill rep_kill_h rep_kill 0
-xrep rep_sup rep_vbg rep_pbias rep_o1 rep_ptat rep_kill rep_sup rep_en_n 0 0 bg_startup
+xrep rep_sup rep_vbg rep_pbias rep_o1 rep_ptat rep_kill rep_sup rep_on rep_off 0 0 bg_startup

@@ -1,6 +1,6 @@
 * Unity-gain output buffer
 
-.subckt bg_buffer inp inn out pbias en_n vdd vss vsub
+.subckt bg_buffer inp inn out pbias off vdd vss vsub
 
 * tail, 3 of the W=18 L=1 pbias units, about 53 nA at tt, gm/ID 21
 xmt1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
@@ -20,8 +20,8 @@ xm2 out inn tail tail sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.5
 xm3 mirror mirror vss vsub sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4 out mirror vss vsub sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output pull-down while EN is low
+* output pull-down while off is high
 * L=1 keeps its leakage at ff_hot far below the pA that would move VREF.
-xmpd out en_n vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpd out off vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bg_buffer

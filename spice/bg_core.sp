@@ -1,9 +1,9 @@
 * Kuijk bandgap core
 
-.subckt bg_core vdd vbg_drive vbg pbias o1 en en_n vss vsub
+.subckt bg_core vdd vbg_drive vbg pbias o1 on off vss vsub
 
 * op-amp forces A and B equal
-xamp a b vbg_drive pbias o1 en en_n vdd vss vsub bg_opamp
+xamp a b vbg_drive pbias o1 on off vdd vss vsub bg_opamp
 
 * R2a, R2b and R1 from the top node
 xres vbg a b c vsub bg_res

@@ -1,6 +1,6 @@
 * Op-amp bias and output stage
 
-.subckt bg_opstage o1 tail out pbias en en_n vdd vss vsub
+.subckt bg_opstage o1 tail out pbias on off vdd vss vsub
 
 * tail, 2 units of the pbias diode, about 36 nA at tt
 xmt1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
@@ -44,14 +44,14 @@ xmo16 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.5
 xcc1 o1 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcc2 o1 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* power-down switches, off while EN is high
+* power-down switches, off while on is high
 * pbias is pulled to VDD and o1 to ground. The o1 pull-down is a stack of two
 * L=1 devices to keep its leakage well under 0.3 pA at ff_hot, because o1 sees
 * only about 10 pS of its own and any DC current drawn from it is amplified by
 * the tail's dependence on pbias into a negative conductance. One L=0.5 device
 * leaking 1.7 pA turned the loop gain's sign below 1 Hz at ff_hot.
-xmpu pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpd o1 en_n pd vsub sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpe pd en_n vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpu pbias on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpd o1 off pd vsub sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpe pd off vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bg_opstage

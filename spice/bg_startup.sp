@@ -1,16 +1,18 @@
 * Bandgap start-up
 
-.subckt bg_startup vdd vbg pbias o1 ptat ptat_kill en en_n vss vsub
+.subckt bg_startup vdd vbg pbias o1 ptat ptat_kill en on off vss vsub
 
-* enable inverter for the macro
-xenp en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenn en_n en vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* power-down lines for the macro, off high and on low while EN is low
+xenp off en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenn off en vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xonp on off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xonn on off vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * enable gates on both PTAT lines
 * With EN low no copy current reaches the start-up, so it stays disarmed and does
 * not sink from pbias while the op-amp stage holds pbias at VDD.
-xmen ptat en sense vsub sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmkc ptat_kill en kd vsub sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmen ptat on sense vsub sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkc ptat_kill on kd vsub sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * M6 replica, 1.6 times a fourteenth of the second stage
 * It takes the PTAT copy from the sense diode as M6 comes up, so the injection

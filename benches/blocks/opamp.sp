@@ -10,8 +10,8 @@ vlvl lvl 0 dc 1.23
 efb inp fb out lvl -0.08
 vd fb inn dc 0 ac 1
 een en 0 vdd 0 1
-xamp inp inn out pbias o1 en en_n vdd 0 0 bg_opamp
-xstart vdd out pbias o1 ptat ptat_kill en en_n 0 0 bg_startup
+xamp inp inn out pbias o1 on off vdd 0 0 bg_opamp
+xstart vdd out pbias o1 ptat ptat_kill en on off 0 0 bg_startup
 xpor vdd por_n ptat ptat_kill 0 0 bg_por
 vth th 0 dc 0
 rth out th 2.5meg
