@@ -13,7 +13,7 @@ COLUMNS = ("time", "vdd", "vref", "drop", "sense")
 START_COLUMNS = ("vbg",)
 ENABLE_COLUMNS = ("en",)
 REGISTER_COLUMNS = ("code", "code_loaded", "code_vref")
-MODES = ("ramp", "dip", "enable")
+MODES = ("ramp", "dip", "step", "enable")
 
 BAND = 0.01
 EDGE = 0.01
@@ -36,9 +36,26 @@ MID_CODE = 32
 MIN_RISE_V = 0.1
 MIN_RISE_SHARE = 0.1
 
+# After a change of the register's code at full supply, VREF is held to the
+# higher of the old and new targets for this long, because the buffer needs time
+# to follow a step. Codes that change while the supply is below this share of
+# its final value (a scrambled register, a reset) get no such hold.
+FOLLOW_S = 50e-6
+FOLLOW_SUPPLY_SHARE = 0.9
+
+# An overshoot or droop that cannot be judged, because the core never came up or
+# VREF never passed half its target, reads as this share, far past any limit.
+UNJUDGED_PCT = 100.0
+
 
 class SettleError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Excursion:
+    over_pct: float
+    droop_pct: float
 
 
 @dataclass(frozen=True)
@@ -49,6 +66,7 @@ class Settling:
     target: float
     vref_end: float
     peak: float
+    excursion: Excursion
 
 
 def read_settle(path):
@@ -136,6 +154,64 @@ def register_fault(code, loaded, code_vref, index, volts, where):
     return None
 
 
+def step_start(time, vdd):
+    """Start of the first supply step after the supply has reached its final level."""
+    swing = float(vdd.max() - vdd.min())
+    edge = EDGE * swing
+    end = float(vdd[-1])
+    reached = np.nonzero(np.abs(vdd - end) <= edge)[0]
+    if not reached.size:
+        raise SettleError("the supply never reaches its final level")
+    first = int(reached[0])
+    plateau = float(vdd[first])
+    left = np.nonzero(np.abs(vdd[first:] - plateau) > edge)[0]
+    if not left.size:
+        raise SettleError("step mode, but the supply never steps after reaching its final level")
+    index = first + int(left[0])
+    if abs(float(vdd[index:].max() - vdd[index:].min())) < MIN_RISE_V:
+        raise SettleError("step mode, but the supply step is smaller than the ripple limit")
+    level = plateau + math.copysign(edge, vdd[index] - plateau)
+    return crossing(time[index - 1], time[index], vdd[index - 1], vdd[index], level), index
+
+
+def code_target(time, vdd, target, code, code_at_target):
+    """Highest and lowest VREF target at every sample, moved by the nominal step for each code away from the target's code."""
+    shifted = target + (np.round(code) - code_at_target) * STEP_V
+
+    # Hold each target for FOLLOW_S after it was last in effect at full supply
+    high, low = shifted.copy(), shifted.copy()
+    for change in np.nonzero(np.diff(shifted))[0] + 1:
+        if vdd[change] < FOLLOW_SUPPLY_SHARE * vdd[-1]:
+            continue
+        until = int(np.searchsorted(time, time[change - 1] + FOLLOW_S, side="right"))
+        high[change:until] = np.maximum(high[change:until], shifted[change - 1])
+        low[change:until] = np.minimum(low[change:until], shifted[change - 1])
+    return high, low
+
+
+def excursion(time, vref, target, start, scale, lowest=None):
+    """Highest rise of VREF above its target from start, and its largest fall once past half the target.
+
+    target is one value or one per sample, and lowest, where the target moves, the
+    lowest target in effect at each sample; both figures are in percent of scale.
+    """
+    target = np.broadcast_to(np.asarray(target, dtype=float), time.shape)
+    lowest = target if lowest is None else np.broadcast_to(np.asarray(lowest, dtype=float), time.shape)
+    after = time >= start
+    if not after.any():
+        raise SettleError("nothing is recorded after the start of the excursion window")
+    over = max(0.0, float((vref[after] - target[after]).max()))
+
+    # Judge the fall from the first sample past half the target
+    past = np.nonzero(after & (vref >= 0.5 * lowest))[0]
+    if not past.size:
+        return Excursion(100 * over / scale, UNJUDGED_PCT)
+    first = int(past[0])
+    running = np.maximum.accumulate(vref[first:])
+    droop = max(0.0, float((np.minimum(running, lowest[first:]) - vref[first:]).max()))
+    return Excursion(100 * over / scale, 100 * droop / scale)
+
+
 def measure(time, vdd, vref, drop, sense, mode, code=None, code_loaded=None, code_vref=None):
     if mode not in MODES:
         raise SettleError(f"unknown mode {mode}, expected one of {', '.join(MODES)}")
@@ -157,7 +233,10 @@ def measure(time, vdd, vref, drop, sense, mode, code=None, code_loaded=None, cod
     if not (np.diff(time) > 0).all():
         raise SettleError("time does not increase at every sample")
 
-    start, start_index, swing = rise_start(time, vdd)
+    if mode == "step":
+        start, start_index = step_start(time, vdd)
+    else:
+        start, start_index, swing = rise_start(time, vdd)
     run_length = float(time[-1])
     vref_end = float(vref[-1])
     peak = float(vref.max())
@@ -174,6 +253,14 @@ def measure(time, vdd, vref, drop, sense, mode, code=None, code_loaded=None, cod
     if mode == "ramp":
         target = vref_end
         faults.append(window_fault(vref_end, "VREF at the end of the run", shift))
+        target_code_index = -1
+    elif mode == "step":
+        before = max(start_index - 1, 0)
+        target = float(vref[before])
+        faults.append(core_fault(drop[before], sense[before], "before the step"))
+        faults.append(window_fault(target, "VREF before the step", shift))
+        faults.append(window_fault(vref_end, "VREF at the end of the run", shift))
+        target_code_index = before
     else:
         level_before = np.maximum.accumulate(vdd)
         falls = np.nonzero(vdd < level_before - EDGE * swing)[0]
@@ -186,11 +273,19 @@ def measure(time, vdd, vref, drop, sense, mode, code=None, code_loaded=None, cod
         if in_loop:
             faults.append(register_fault(code, code_loaded, code_vref, before, target, "before the dip"))
         faults.append(window_fault(vref_end, "VREF at the end of the run", shift))
+        target_code_index = before
 
     # Fail a dead or parked run on its run length
     faults = [fault for fault in faults if fault]
     if faults:
-        return Settling(run_length, "; ".join(faults), start, target, vref_end, peak)
+        unjudged = Excursion(UNJUDGED_PCT, UNJUDGED_PCT)
+        return Settling(run_length, "; ".join(faults), start, target, vref_end, peak, unjudged)
+
+    # Follow the register's code with the target
+    high, low = target, None
+    if in_loop:
+        high, low = code_target(time, vdd, target, code, round(float(code[target_code_index])))
+    excursions = excursion(time, vref, high, start, abs(target), lowest=low)
 
     # Resample from the rise start
     first = int(np.searchsorted(time, start, side="right"))
@@ -201,14 +296,14 @@ def measure(time, vdd, vref, drop, sense, mode, code=None, code_loaded=None, cod
     tolerance = BAND * abs(target)
     outside = np.nonzero(np.abs(after_vref - target) > tolerance)[0]
     if not outside.size:
-        return Settling(0.0, None, start, target, vref_end, peak)
+        return Settling(0.0, None, start, target, vref_end, peak, excursions)
     last = int(outside[-1])
     if last == after_vref.size - 1:
         reason = f"VREF ends at {vref_end:.4f} V, outside the 1% band around {target:.4f} V"
-        return Settling(run_length, reason, start, target, vref_end, peak)
+        return Settling(run_length, reason, start, target, vref_end, peak, excursions)
     edge = target + math.copysign(tolerance, after_vref[last] - target)
     leaves = crossing(after_time[last], after_time[last + 1], after_vref[last], after_vref[last + 1], edge)
-    return Settling(leaves - start, None, start, target, vref_end, peak)
+    return Settling(leaves - start, None, start, target, vref_end, peak, excursions)
 
 
 @dataclass(frozen=True)
@@ -216,6 +311,7 @@ class Releases:
     count: int
     lowest_vbg: float | None
     first: float | None
+    firing_vbg: float | None = None
 
 
 def count_releases(time, sense, vbg, start=None):
@@ -233,6 +329,7 @@ def count_releases(time, sense, vbg, start=None):
     armed = False
     count = 0
     first_release = None
+    firing_vbg = None
     for index in range(first, time.size):
         if not armed and sense[index] > SENSE_ARMED:
             armed = True
@@ -241,9 +338,11 @@ def count_releases(time, sense, vbg, start=None):
             count += 1
             if first_release is None:
                 first_release = index
+        if armed:
+            firing_vbg = float(vbg[index]) if firing_vbg is None else max(firing_vbg, float(vbg[index]))
     if first_release is None:
-        return Releases(count, None, None)
-    return Releases(count, float(vbg[first_release:].min()), float(time[first_release]))
+        return Releases(count, None, None, firing_vbg)
+    return Releases(count, float(vbg[first_release:].min()), float(time[first_release]), firing_vbg)
 
 
 @dataclass(frozen=True)
@@ -253,6 +352,7 @@ class Wake:
     rise: float
     target: float
     releases: Releases
+    excursion: Excursion
 
 
 def enable_edges(time, vdd, en):
@@ -298,22 +398,24 @@ def measure_enable(time, vdd, vref, drop, sense, vbg, en):
                   window_fault(target, f"VREF before {end * 1e3:.4g} ms")]
         faults = [fault for fault in faults if fault]
         if faults:
-            wakes.append(Wake(length, "; ".join(faults), rise, target, releases))
+            unjudged = Excursion(UNJUDGED_PCT, UNJUDGED_PCT)
+            wakes.append(Wake(length, "; ".join(faults), rise, target, releases, unjudged))
             continue
 
         # Find the last band exit
         tolerance = BAND * abs(target)
         window_time = np.concatenate(([rise], time[first:last + 1]))
         window_vref = np.concatenate(([np.interp(rise, time, vref)], vref[first:last + 1]))
+        excursions = excursion(window_time, window_vref, target, rise, abs(target))
         outside = np.nonzero(np.abs(window_vref - target) > tolerance)[0]
         if not outside.size:
-            wakes.append(Wake(0.0, None, rise, target, releases))
+            wakes.append(Wake(0.0, None, rise, target, releases, excursions))
             continue
         exit_index = int(outside[-1])
         edge = target + math.copysign(tolerance, window_vref[exit_index] - target)
         leaves = crossing(window_time[exit_index], window_time[exit_index + 1],
                           window_vref[exit_index], window_vref[exit_index + 1], edge)
-        wakes.append(Wake(leaves - rise, None, rise, target, releases))
+        wakes.append(Wake(leaves - rise, None, rise, target, releases, excursions))
     return wakes
 
 
@@ -359,6 +461,8 @@ def main(argv=None):
     print(f"vref_end_v = {result.vref_end:.6g}")
     print(f"vref_peak_v = {result.peak:.6g}")
     print(f"settle_ms = {result.seconds * 1e3:.6g}")
+    print(f"vref_over_pct = {result.excursion.over_pct:.6g}")
+    print(f"vref_droop_pct = {result.excursion.droop_pct:.6g}")
     if releases is not None:
         report_releases(releases)
     return 0
@@ -384,8 +488,12 @@ def report_enable(path):
     print(f"enable_rises = {len(wakes)}")
     print(f"vref_peak_v = {float(waves['vref'].max()):.6g}")
     print(f"settle_ms = {max(wake.seconds for wake in wakes) * 1e3:.6g}")
+    print(f"vref_over_pct = {max(wake.excursion.over_pct for wake in wakes):.6g}")
+    print(f"vref_droop_pct = {max(wake.excursion.droop_pct for wake in wakes):.6g}")
     print(f"startup_releases = {max(wake.releases.count for wake in wakes)}")
     print(f"vbg_after_release_v = {min(0.0 if value is None else value for value in lowest):.6g}")
+    firing = [wake.releases.firing_vbg for wake in wakes if wake.releases.firing_vbg is not None]
+    print(f"vbg_firing_peak_v = {max(firing) if firing else 0.0:.6g}")
     return 0
 
 
@@ -397,6 +505,7 @@ def report_releases(releases):
         print(f"settle: first release at {releases.first * 1e3:.4g} ms")
     print(f"startup_releases = {releases.count}")
     print(f"vbg_after_release_v = {releases.lowest_vbg if releases.lowest_vbg is not None else 0.0:.6g}")
+    print(f"vbg_firing_peak_v = {releases.firing_vbg if releases.firing_vbg is not None else 0.0:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-psrr: supply rejection at 1 kHz, mid code
+psrr: supply rejection at 1 kHz and its worst from 10 Hz to 1 MHz, mid code
 .include spice/bg_opamp.sp
 .include spice/bg_core.sp
 .include spice/bandgap.sp
@@ -24,8 +24,9 @@ if drop > 0.45 & sense < 0.1 & const.op_follow < 0.02
   set core_ok = 1
 end
 
-ac dec 20 10 100k
+ac dec 20 10 1meg
 meas ac gain_1k find vdb(vref) at=1k
+meas ac gain_worst max vdb(vref) from=10 to=1meg
 
 * supply gain for the datasheet
 set wr_singlescale
@@ -34,10 +35,13 @@ wrdata psrr.dat vdb(vref)
 
 if $core_ok
   let psrr_1k_db = -gain_1k
+  let psrr_worst_db = -gain_worst
 else
   echo "psrr: core check failed, the rejection is not read"
   let psrr_1k_db = -100
+  let psrr_worst_db = -100
 end
 echo "psrr_1k_db = $&psrr_1k_db"
+echo "psrr_worst_db = $&psrr_worst_db"
 .endc
 .end

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bandgap.settle import SettleError, count_releases, main, measure, measure_enable, settle_time
+from bandgap.settle import (STEP_V, SettleError, code_target, count_releases, excursion, main, measure,
+                            measure_enable, settle_time)
 
 ROOT = Path(__file__).resolve().parents[1]
 STEP = 1e-6
@@ -512,3 +513,165 @@ def test_enable_refuses_bad_files(tmp_path, case):
     run = run_cli(tmp_path, "enable")
     assert run.returncode != 0
     assert "settle_ms" not in run.stdout
+
+
+# Overshoot and droop against the target
+
+def test_overshoot_known_answer():
+    columns = overshoot(ramp_run(tau=20e-6), 0.5e-3, 0.012)
+    result = measure(*columns, "ramp")
+    expected = 100 * 0.012 / 0.6012
+    print(f"overshoot of 12 mV: {result.excursion.over_pct:.4f} %, expected {expected:.4f} %")
+    assert result.excursion.over_pct == pytest.approx(expected, rel=2e-2)
+    assert result.excursion.droop_pct < 1e-3
+
+
+def test_rise_without_overshoot_reads_zero():
+    result = measure(*ramp_run(tau=20e-6), "ramp")
+    print(f"clean rise: {result.excursion}")
+    assert result.excursion.over_pct == 0.0
+    assert result.excursion.droop_pct == 0.0
+
+
+def sag(columns, at, depth, width=20e-6):
+    time, vdd, vref, drop, sense = columns
+    return time, vdd, vref - depth * np.exp(-(((time - at) / width) ** 2)), drop, sense
+
+
+@pytest.mark.parametrize("at, counted", [(4e-6, False), (0.9e-3, True)])
+def test_droop_counts_only_past_half_the_target(at, counted):
+    # With tau 20 us VREF passes half its target 14 us after the 0.1 ms start
+    result = measure(*sag(ramp_run(tau=20e-6), at + 0.1e-3, 0.03, width=2e-6), "ramp")
+    print(f"sag at {at * 1e3} ms: droop {result.excursion.droop_pct:.3f} %")
+    if counted:
+        assert result.excursion.droop_pct > 3.0
+    else:
+        assert result.excursion.droop_pct < 0.5
+
+
+@pytest.mark.parametrize("first, second", [(0.012, 0.004), (0.004, 0.012)])
+def test_droop_is_the_deepest_of_two_sags(first, second):
+    columns = sag(ramp_run(tau=20e-6), 1.0e-3, first)
+    columns = sag(columns, 2.5e-3, second)
+    result = measure(*columns, "ramp")
+    expected = 100 * max(first, second) / 0.6012
+    print(f"sags {first} then {second} V: {result.excursion.droop_pct:.4f} %, expected {expected:.4f} %")
+    assert result.excursion.droop_pct == pytest.approx(expected, rel=2e-2)
+
+
+def test_never_past_half_is_unjudged():
+    result = measure(*ramp_run(tau=20e-6, final=0.6012), "ramp")
+    time, vdd, vref, drop, sense = ramp_run(tau=20e-6)
+    assert result.excursion.droop_pct == 0.0
+    low = excursion(time, vref * 0.4, 0.6012, 0.1e-3, 0.6012)
+    assert low.droop_pct == 100.0
+
+
+def test_dead_run_is_unjudged():
+    result = measure(*ramp_run(drop=0.3), "ramp")
+    assert result.excursion.over_pct == 100.0
+    assert result.excursion.droop_pct == 100.0
+
+
+def test_code_target_holds_the_higher_target_after_a_step_down():
+    time = grid(1e-3)
+    vdd = np.full_like(time, 1.8)
+    code = np.where(time < 0.3e-3, 32.0, 13.0)
+    target, _ = code_target(time, vdd, 0.567, code, 13)
+    print(f"target before {target[0]:.4f}, just after {target[np.searchsorted(time, 0.31e-3)]:.4f}, "
+          f"later {target[-1]:.4f} V")
+    assert target[0] == pytest.approx(0.567 + 19 * 0.0016)
+    assert target[np.searchsorted(time, 0.34e-3)] == pytest.approx(0.567 + 19 * 0.0016)
+    assert target[np.searchsorted(time, 0.36e-3)] == pytest.approx(0.567)
+
+
+def test_code_target_follows_a_step_up_at_once():
+    time = grid(1e-3)
+    vdd = np.full_like(time, 1.8)
+    code = np.where(time < 0.3e-3, 13.0, 32.0)
+    target, _ = code_target(time, vdd, 0.567, code, 13)
+    assert target[np.searchsorted(time, 0.2e-3)] == pytest.approx(0.567)
+    assert target[np.searchsorted(time, 0.301e-3)] == pytest.approx(0.567 + 19 * 0.0016)
+
+
+def test_code_target_does_not_hold_a_scrambled_code():
+    time = grid(1e-3)
+    vdd = np.where(time < 0.35e-3, 1.0, 1.8)
+    code = np.where(time < 0.3e-3, 50.0, 32.0)
+    target, _ = code_target(time, vdd, 0.567, code, 13)
+    assert target[np.searchsorted(time, 0.31e-3)] == pytest.approx(0.567 + 19 * 0.0016)
+
+
+def test_planned_step_to_the_loaded_code_is_no_overshoot():
+    run = ramp_run(tau=20e-6)
+    time, vdd, vref, drop, sense = run
+    code = np.where(time < 1e-3, 32.0, 13.0)
+
+    # VREF sits at mid code, then follows the load to code 13 in 10 us
+    mid = 0.5696 + 19 * STEP_V
+    vref = np.where(time < 1e-3, mid * vref / 0.6012, 0.5696 + (mid - 0.5696) * np.exp(-(time - 1e-3) / 10e-6))
+    full = np.ones_like(time)
+    result = measure(time, vdd, vref, drop, sense, "ramp", code=code, code_loaded=13 * full,
+                     code_vref=0.5696 * full)
+    print(f"mid code then code 13: {result.excursion}, {result.reason}")
+    assert result.reason is None
+    assert result.excursion.over_pct < 0.1
+    assert result.excursion.droop_pct < 0.1
+
+
+def step_run(over=0.0, under=0.0, stop=1.5e-3):
+    """1.6 V, then 1.95 V for 50 us from 1 ms, back to 1.6 V, VREF bumped on each edge."""
+    time = grid(stop, 1e-3, 1.01e-3, 1.06e-3, 1.07e-3)
+    vdd = pwl(time, [(0, 0), (50e-6, 0), (60e-6, 1.6), (1e-3, 1.6), (1.01e-3, 1.95), (1.06e-3, 1.95),
+                     (1.07e-3, 1.6), (stop, 1.6)])
+    vref = np.where(time < 60e-6, 0.0, 0.6)
+    vref = vref + over * np.exp(-(((time - 1.015e-3) / 5e-6) ** 2))
+    vref = vref - under * np.exp(-(((time - 1.075e-3) / 5e-6) ** 2))
+    return time, vdd, vref, np.full_like(time, 0.6), np.zeros_like(time)
+
+
+@pytest.mark.parametrize("over, under", [(0.009, 0.003), (0.003, 0.009)])
+def test_step_known_answer(over, under):
+    result = measure(*step_run(over, under), "step")
+    print(f"step with {over} V up and {under} V down: {result.excursion}, start {result.rise_start * 1e3:.5f} ms")
+    assert result.rise_start == pytest.approx(1e-3 + 10e-6 * 0.0195 / 0.35, rel=1e-4)
+    assert result.target == pytest.approx(0.6, abs=1e-5)
+    assert result.excursion.over_pct == pytest.approx(100 * over / 0.6, rel=2e-2)
+    assert result.excursion.droop_pct == pytest.approx(100 * under / 0.6, rel=2e-2)
+
+
+def test_step_mode_needs_a_step():
+    with pytest.raises(SettleError, match="never steps"):
+        measure(*ramp_run(), "step")
+
+
+def test_firing_peak_known_answer():
+    time, sense, vbg = chatter_run(2)
+    vbg = np.where((time > 0.15e-3) & (time < 0.16e-3), 1.5, vbg)
+    vbg = np.where((time > 0.35e-3) & (time < 0.36e-3), 1.7, vbg)
+    vbg = np.where((time > 0.8e-3), 1.9, vbg)
+    releases = count_releases(time, sense, vbg)
+    print(f"firing peak: {releases.firing_vbg}")
+    assert releases.firing_vbg == pytest.approx(1.7)
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 1.1), (1.1, 1.5)])
+def test_cli_prints_the_worst_excursions_of_two_wakes(tmp_path, first, second):
+    time, vdd, vref, drop, sense, vbg, en = enable_run(first_tau=20e-6, second_tau=20e-6)
+    vref = vref + (first - 1) * 0.6 * np.exp(-(((time - 1.5e-3) / 5e-6) ** 2))
+    vref = vref + (second - 1) * 0.6 * np.exp(-(((time - 4.5e-3) / 5e-6) ** 2))
+    write_dat(tmp_path / "settle.dat", (time, vdd, vref, drop, sense, vbg, en),
+              names=("time", "vdd", "vref", "drop", "sense", "vbg", "en"))
+    found = figures(run_cli(tmp_path, "enable").stdout)
+    assert found["vref_over_pct"] == pytest.approx(100 * (max(first, second) - 1), rel=2e-2)
+    assert found["vbg_firing_peak_v"] == pytest.approx(1.23)
+
+
+def test_code_target_low_envelope_holds_the_lower_target_after_a_step_up():
+    time = grid(1e-3)
+    vdd = np.full_like(time, 1.8)
+    code = np.where(time < 0.3e-3, 13.0, 32.0)
+    high, low = code_target(time, vdd, 0.567, code, 13)
+    assert low[np.searchsorted(time, 0.34e-3)] == pytest.approx(0.567)
+    assert low[np.searchsorted(time, 0.36e-3)] == pytest.approx(0.567 + 19 * 0.0016)
+    assert high[np.searchsorted(time, 0.34e-3)] == pytest.approx(0.567 + 19 * 0.0016)
