@@ -36,12 +36,10 @@ MID_CODE = 32
 MIN_RISE_V = 0.1
 MIN_RISE_SHARE = 0.1
 
-# After a change of the register's code at full supply, VREF is held to the
-# higher of the old and new targets for this long, because the buffer needs time
-# to follow a step. Codes that change while the supply is below this share of
-# its final value (a scrambled register, a reset) get no such hold.
+# After the register leaves mid code or the loaded code, the target keeps the old
+# value beside the new one for this long, because the buffer needs time to follow
+# a step. A code scrambled by a dip below retention gets no such hold.
 FOLLOW_S = 50e-6
-FOLLOW_SUPPLY_SHARE = 0.9
 
 # An overshoot or droop that cannot be judged, because the core never came up or
 # VREF never passed half its target, reads as this share, far past any limit.
@@ -174,29 +172,32 @@ def step_start(time, vdd):
     return crossing(time[index - 1], time[index], vdd[index - 1], vdd[index], level), index
 
 
-def code_target(time, vdd, target, code, code_at_target):
-    """Highest and lowest VREF target at every sample, moved by the nominal step for each code away from the target's code."""
-    shifted = target + (np.round(code) - code_at_target) * STEP_V
+def code_target(time, target, code, code_at_target, held_codes):
+    """VREF target of the code at every sample, and the highest and lowest target held over the buffer's follow time."""
+    code = np.round(code)
+    shifted = target + (code - code_at_target) * STEP_V
 
-    # Hold each target for FOLLOW_S after it was last in effect at full supply
+    # Hold each target of a held code for FOLLOW_S after it was last in effect
     high, low = shifted.copy(), shifted.copy()
     for change in np.nonzero(np.diff(shifted))[0] + 1:
-        if vdd[change] < FOLLOW_SUPPLY_SHARE * vdd[-1]:
+        if code[change - 1] not in held_codes:
             continue
         until = int(np.searchsorted(time, time[change - 1] + FOLLOW_S, side="right"))
         high[change:until] = np.maximum(high[change:until], shifted[change - 1])
         low[change:until] = np.minimum(low[change:until], shifted[change - 1])
-    return high, low
+    return shifted, high, low
 
 
-def excursion(time, vref, target, start, scale, lowest=None):
+def excursion(time, vref, target, start, scale, lowest=None, momentary=None):
     """Highest rise of VREF above its target from start, and its largest fall once past half the target.
 
-    target is one value or one per sample, and lowest, where the target moves, the
-    lowest target in effect at each sample; both figures are in percent of scale.
+    target is one value or one per sample. Where the target moves with the register's
+    code, lowest is the lowest target held at each sample and momentary the target of
+    the code at that sample. Both figures are in percent of scale.
     """
     target = np.broadcast_to(np.asarray(target, dtype=float), time.shape)
     lowest = target if lowest is None else np.broadcast_to(np.asarray(lowest, dtype=float), time.shape)
+    momentary = target if momentary is None else np.broadcast_to(np.asarray(momentary, dtype=float), time.shape)
     after = time >= start
     if not after.any():
         raise SettleError("nothing is recorded after the start of the excursion window")
@@ -207,8 +208,19 @@ def excursion(time, vref, target, start, scale, lowest=None):
     if not past.size:
         return Excursion(100 * over / scale, UNJUDGED_PCT)
     first = int(past[0])
-    running = np.maximum.accumulate(vref[first:])
-    droop = max(0.0, float((np.minimum(running, lowest[first:]) - vref[first:]).max()))
+
+    # Scale the running maximum with each code step and freeze it while VREF follows,
+    # so that a planned step, even one taken while the core is still parked, is no fall
+    highest = float(vref[first])
+    frozen_until = -math.inf
+    droop = 0.0
+    for index in range(first, time.size):
+        if index > first and momentary[index] != momentary[index - 1]:
+            highest *= float(momentary[index] / momentary[index - 1])
+            frozen_until = float(time[index]) + FOLLOW_S
+        if time[index] > frozen_until:
+            highest = max(highest, float(vref[index]))
+        droop = max(droop, min(highest, float(lowest[index])) - float(vref[index]))
     return Excursion(100 * over / scale, 100 * droop / scale)
 
 
@@ -282,10 +294,12 @@ def measure(time, vdd, vref, drop, sense, mode, code=None, code_loaded=None, cod
         return Settling(run_length, "; ".join(faults), start, target, vref_end, peak, unjudged)
 
     # Follow the register's code with the target
-    high, low = target, None
     if in_loop:
-        high, low = code_target(time, vdd, target, code, round(float(code[target_code_index])))
-    excursions = excursion(time, vref, high, start, abs(target), lowest=low)
+        held_codes = (MID_CODE, round(float(code_loaded[-1])))
+        momentary, high, low = code_target(time, target, code, round(float(code[target_code_index])), held_codes)
+        excursions = excursion(time, vref, high, start, abs(target), lowest=low, momentary=momentary)
+    else:
+        excursions = excursion(time, vref, target, start, abs(target))
 
     # Resample from the rise start
     first = int(np.searchsorted(time, start, side="right"))

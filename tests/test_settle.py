@@ -575,9 +575,8 @@ def test_dead_run_is_unjudged():
 
 def test_code_target_holds_the_higher_target_after_a_step_down():
     time = grid(1e-3)
-    vdd = np.full_like(time, 1.8)
     code = np.where(time < 0.3e-3, 32.0, 13.0)
-    target, _ = code_target(time, vdd, 0.567, code, 13)
+    _, target, _ = code_target(time, 0.567, code, 13, (32, 13))
     print(f"target before {target[0]:.4f}, just after {target[np.searchsorted(time, 0.31e-3)]:.4f}, "
           f"later {target[-1]:.4f} V")
     assert target[0] == pytest.approx(0.567 + 19 * 0.0016)
@@ -587,18 +586,16 @@ def test_code_target_holds_the_higher_target_after_a_step_down():
 
 def test_code_target_follows_a_step_up_at_once():
     time = grid(1e-3)
-    vdd = np.full_like(time, 1.8)
     code = np.where(time < 0.3e-3, 13.0, 32.0)
-    target, _ = code_target(time, vdd, 0.567, code, 13)
+    _, target, _ = code_target(time, 0.567, code, 13, (32, 13))
     assert target[np.searchsorted(time, 0.2e-3)] == pytest.approx(0.567)
     assert target[np.searchsorted(time, 0.301e-3)] == pytest.approx(0.567 + 19 * 0.0016)
 
 
 def test_code_target_does_not_hold_a_scrambled_code():
     time = grid(1e-3)
-    vdd = np.where(time < 0.35e-3, 1.0, 1.8)
     code = np.where(time < 0.3e-3, 50.0, 32.0)
-    target, _ = code_target(time, vdd, 0.567, code, 13)
+    _, target, _ = code_target(time, 0.567, code, 13, (32, 13))
     assert target[np.searchsorted(time, 0.31e-3)] == pytest.approx(0.567 + 19 * 0.0016)
 
 
@@ -669,9 +666,26 @@ def test_cli_prints_the_worst_excursions_of_two_wakes(tmp_path, first, second):
 
 def test_code_target_low_envelope_holds_the_lower_target_after_a_step_up():
     time = grid(1e-3)
-    vdd = np.full_like(time, 1.8)
     code = np.where(time < 0.3e-3, 13.0, 32.0)
-    high, low = code_target(time, vdd, 0.567, code, 13)
+    _, high, low = code_target(time, 0.567, code, 13, (32, 13))
     assert low[np.searchsorted(time, 0.34e-3)] == pytest.approx(0.567)
     assert low[np.searchsorted(time, 0.36e-3)] == pytest.approx(0.567 + 19 * 0.0016)
     assert high[np.searchsorted(time, 0.34e-3)] == pytest.approx(0.567 + 19 * 0.0016)
+
+
+def test_planned_step_while_parked_is_no_droop():
+    time, vdd, vref, drop, sense = ramp_run(tau=20e-6, stop=3e-3)
+    mid = 0.5696 + 19 * STEP_V
+    code = np.where(time < 1e-3, 32.0, 13.0)
+
+    # VREF parks at 70% of mid code, takes the code step in 10 us, then rises to code 13
+    park = 0.7 * mid * (1 - np.exp(-np.maximum(time - 0.1e-3, 0) / 20e-6))
+    scaled = park * np.where(time < 1e-3, 1.0, 0.5696 / mid + (1 - 0.5696 / mid) * np.exp(-(time - 1e-3) / 10e-6))
+    rise = np.where(time < 2e-3, 0.0, (0.5696 - 0.7 * 0.5696) * (1 - np.exp(-(time - 2e-3) / 20e-6)))
+    vref = scaled + rise
+    full = np.ones_like(time)
+    result = measure(time, vdd, vref, drop, sense, "ramp", code=code, code_loaded=13 * full,
+                     code_vref=0.5696 * full)
+    print(f"parked step: {result.excursion}, {result.reason}")
+    assert result.reason is None
+    assert result.excursion.droop_pct < 0.05
