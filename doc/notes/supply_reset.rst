@@ -87,11 +87,15 @@ Each detector was simulated alone with the power-down lines and 20 fF on ``off``
      - 0.27 to 0.44
      - 139 to 224 nA
      - Threshold too low and current far too high
+   * - PMOS diode over four NMOS diodes, an L=4 NMOS on the second diode from ground against a mirror of the PMOS diode, and a 3 by 3 um capacitor from the decision node to VDD
+     - 1.04 to 1.28 at tt, ss_cold, ff_hot and the sf and fs skews at 0 and 70 C
+     - 0.09 to 5.2 nA
+     - Near the threshold the divider carries a few pA, so the decision node moves far too slowly. It misses the falling edge of the dip at every corner and stays asserted at ss_cold and 1.6 V for the whole 430 us after power-up. With a smaller capacitor it misses the dip at tt.
    * - A node held on a MIM capacitor through a PMOS diode, with a PMOS from it to the decision node and its gate on VDD
      - 1.21, 1.29 and 1.59 in the deep dip (tt, ss_cold, ff_hot)
      - 0.02 to 0.76 nA
      - Trips at 1.63 V on the 1.95 V to 1.6 V line step at ff_hot, does not release within 230 us after the dip at ss_cold, and depends on the supply's past
 
-The first four show the same limit. A threshold near VSG of a PMOS plus VGS of an NMOS, as bg_por sets its trip, needs a bias current that varies little with VDD. Without a current reference the only such currents are those of devices held off. A standard W=1 L=1 device held off passes 1 to 2 pA at 1 V at the three corners, the same as the simulator's gmin of 1e-12 S. Biased from such currents, the VT of each diode cancels against the VT of the device that feeds it, and the threshold falls to 0.3 to 0.6 V. A diode stack fed from VDD itself keeps its VT, but its current grows about a thousandfold from the threshold to 1.95 V. A PMOS and an NMOS diode of W=0.42 L=20 in series carry 81 pA at 1.05 V, 1.6 nA at 1.35 V and 79 nA at 1.95 V at tt.
+The first four designs show the same limit. A threshold near VSG of a PMOS plus VGS of an NMOS, as bg_por sets its trip, needs a bias current that varies little with VDD. Without a current reference the only such currents are those of devices held off. A standard W=1 L=1 device held off passes 1 to 2 pA at 1 V at the three corners, the same as the simulator's gmin of 1e-12 S. Biased from such currents, the VT of each diode cancels against the VT of the device that feeds it, and the threshold falls to 0.3 to 0.6 V. A diode stack fed from VDD itself keeps its VT, but its current grows about a thousandfold from the threshold to 1.95 V. A PMOS and an NMOS diode of W=0.42 L=20 in series carry 81 pA at 1.05 V, 1.6 nA at 1.35 V and 79 nA at 1.95 V at tt.
 
-The fifth design acts in the dip, but it compares VDD with a held copy of its earlier value, which is a memory of the supply's past and not a function of VDD.
+The fifth design keeps VT in its threshold, because the NMOS on two diodes carries the square of the divider's current while the mirror carries it once, and its DC threshold falls inside the window. Its currents are the same few pA, however, so it cannot follow a 10 us edge. The last design acts in the dip, but it compares VDD with a held copy of its earlier value, which is a memory of the supply's past and not a function of VDD.
