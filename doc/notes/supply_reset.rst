@@ -98,4 +98,4 @@ Each detector was simulated alone with the power-down lines and 20 fF on ``off``
 
 The first four designs show the same limit. A threshold near VSG of a PMOS plus VGS of an NMOS, as bg_por sets its trip, needs a bias current that varies little with VDD. Without a current reference the only such currents are those of devices held off. A standard W=1 L=1 device held off passes 1 to 2 pA at 1 V at the three corners, the same as the simulator's gmin of 1e-12 S. Biased from such currents, the VT of each diode cancels against the VT of the device that feeds it, and the threshold falls to 0.3 to 0.6 V. A diode stack fed from VDD itself keeps its VT, but its current grows about a thousandfold from the threshold to 1.95 V. A PMOS and an NMOS diode of W=0.42 L=20 in series carry 81 pA at 1.05 V, 1.6 nA at 1.35 V and 79 nA at 1.95 V at tt.
 
-The fifth design keeps VT in its threshold, because the NMOS on two diodes carries the square of the divider's current while the mirror carries it once, and its DC threshold falls inside the window. Its currents are the same few pA, however, so it cannot follow a 10 us edge. The last design acts in the dip, but it compares VDD with a held copy of its earlier value, which is a memory of the supply's past and not a function of VDD.
+The fifth design keeps VT in its threshold, because the NMOS on two diodes carries the square of the divider's current while the mirror carries it once, and its DC threshold falls inside the window. Its currents are the same few pA, however, so it cannot follow a 10 us edge. An LVT PMOS from the top of the divider, held on a 5 by 5 um capacitor, to the decision node with its gate on VDD made it assert on the falling edge at ff_hot (at 0.70 V) but not at tt or ss_cold. The last design acts in the dip, but it compares VDD with a held copy of its earlier value, which is a memory of the supply's past and not a function of VDD.
