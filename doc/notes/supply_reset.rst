@@ -91,6 +91,10 @@ Each detector was simulated alone with the power-down lines and 20 fF on ``off``
      - 1.04 to 1.28 at tt, ss_cold, ff_hot and the sf and fs skews at 0 and 70 C
      - 0.09 to 5.2 nA
      - Near the threshold the divider carries a few pA, so the decision node moves far too slowly. It misses the falling edge of the dip at every corner and stays asserted at ss_cold and 1.6 V for the whole 430 us after power-up. With a smaller capacitor it misses the dip at tt.
+   * - The same divider with W=7 devices, an LVT PMOS from its top, held on a 5 by 5 um capacitor, to the decision node with its gate on VDD, and no capacitor on the decision node
+     - 1.05 to 1.30 at the same nine points
+     - 0.09 to 5.2 nA
+     - Placed in the macro, it restarts the loop from the zero state in supply_dip at all three corners, but it draws its current inside bg_startup and from VDD with EN low, and it releases slowly at ss_cold. See the table below.
    * - A node held on a MIM capacitor through a PMOS diode, with a PMOS from it to the decision node and its gate on VDD
      - 1.21, 1.29 and 1.59 in the deep dip (tt, ss_cold, ff_hot)
      - 0.02 to 0.76 nA
@@ -98,4 +102,20 @@ Each detector was simulated alone with the power-down lines and 20 fF on ``off``
 
 The first four designs show the same limit. A threshold near VSG of a PMOS plus VGS of an NMOS, as bg_por sets its trip, needs a bias current that varies little with VDD. Without a current reference the only such currents are those of devices held off. A standard W=1 L=1 device held off passes 1 to 2 pA at 1 V at the three corners, the same as the simulator's gmin of 1e-12 S. Biased from such currents, the VT of each diode cancels against the VT of the device that feeds it, and the threshold falls to 0.3 to 0.6 V. A diode stack fed from VDD itself keeps its VT, but its current grows about a thousandfold from the threshold to 1.95 V. A PMOS and an NMOS diode of W=0.42 L=20 in series carry 81 pA at 1.05 V, 1.6 nA at 1.35 V and 79 nA at 1.95 V at tt.
 
-The fifth design keeps VT in its threshold, because the NMOS on two diodes carries the square of the divider's current while the mirror carries it once, and its DC threshold falls inside the window. Its currents are the same few pA, however, so it cannot follow a 10 us edge. An LVT PMOS from the top of the divider, held on a 5 by 5 um capacitor, to the decision node with its gate on VDD made it assert on the falling edge at ff_hot (at 0.70 V) but not at tt or ss_cold. The last design acts in the dip, but it compares VDD with a held copy of its earlier value, which is a memory of the supply's past and not a function of VDD.
+The fifth design keeps VT in its threshold, because the NMOS on two diodes carries the square of the divider's current while the mirror carries it once, and its DC threshold falls inside the window. Its currents are the same few pA, however, so it cannot follow a 10 us edge. The sixth design was placed in the power-down lines and run through the macro's testbenches at the three corners (schematic with the extracted core). It asserts on the falling edge at ff_hot only. At tt and ss_cold the decision node is pulled up as VDD returns, so VREF is pulled to VSS then and not during the dip. It breaks two rows that hold today (startup_idle at ff_hot and startup_1ms at ss_cold), and with EN low it draws 23.3 nA at ff_hot, above the 20 nA that enable_off_current allows at tt:
+
+==================================================== ======== ======= ======= ======= ===========
+Figure                                               Limit    tt      ss_cold ff_hot  Today
+==================================================== ======== ======= ======= ======= ===========
+supply_dip settling (ms)                             2        0.454   0.627   0.271   0.20 to 0.21
+supply_dip highest VREF (V)                          0.63     0.569   0.570   0.567   0.599 to 0.613
+supply_dip releases of the start-up                  2        1       1       1       1
+powerup_fast settling (ms)                           2        0.482   1.190   0.275   0.23 to 0.52
+powerup_fast start-up idle current (nA)              10       6.50    4.99    13.18   8.20 at ff_hot
+powerup_slow settling (ms)                           2        1.389   2.120   0.999   0.75 to 1.30
+enable current with EN low (nA)                      20       12.73   9.99    23.31   12.46 at tt
+==================================================== ======== ======= ======= ======= ===========
+
+The start-up's idle current is read from a replica of bg_startup, so the divider's current counts against it, and the divider runs with EN low. Cutting the divider to fit both budgets moves its hot threshold down toward 0.7 V and slows the release at ss_cold further.
+
+The last design acts in the dip, but it compares VDD with a held copy of its earlier value, which is a memory of the supply's past and not a function of VDD.
