@@ -1,7 +1,8 @@
 """Crossings configuration"""
 
 # Type out runs/crossings.toml from the main configuration: the five crossings of the
-# specification's ranges as corners, without the logic and flow benches and the faults.
+# specification's ranges as corners, without the logic and flow benches, the faults and
+# the rows pinned to one crossing.
 import re
 import sys
 from pathlib import Path
@@ -22,6 +23,9 @@ def main():
     # Drop the logic benches and the planted faults
     main_config = main_config[:main_config.index("\n# Planted faults")] + "\n"
     main_config = re.sub(r"# Trim register\n(\[\[bench\]\]\n(?:[^\n]+\n)+\n?)+", "", main_config)
+
+    # Drop the rows pinned to one crossing with at, which the crossings run as corners
+    main_config = re.sub(r"\[\[spec\]\]\n(?:(?!\[\[)[^\n]+\n)*?at = [^\n]+\n(?:[^\n]+\n)*\n?", "", main_config)
 
     # Add the crossings after the simulator options
     corners = ["# Crossings of the specification's ranges, outside CI"]
