@@ -52,6 +52,23 @@ ENTRIES = (
     Entry("Highest VREF during power-up, a dip or a wake", "every ramp, dip and enable testbench", "",
           "vref_peak_fast vref_peak_slow vref_peak_dip vref_peak_fast_reg vref_peak_slow_reg vref_peak_enable", "V",
           typical="vref_peak_dip"),
+    Entry("VREF above its target after a supply edge or a wake",
+          "10 us and 1 ms ramps, dips to 0.3 and 1.2 V, 1.6 to 1.95 V step, EN rise; dips also 30 samples at ff_hot",
+          "", "vref_over_fast vref_over_slow vref_over_offset vref_over_fast_reg vref_over_slow_reg vref_over_supply_dip "
+          "vref_over_shallow_dip vref_over_line_step vref_over_enable vref_over_dip_mismatch vref_over_shallow_dip_mismatch",
+          "%", typical="vref_over_line_step"),
+    Entry("Fall of VREF once past half its target", "the same testbenches",
+          "", "vref_droop_fast vref_droop_slow vref_droop_offset vref_droop_fast_reg vref_droop_slow_reg "
+          "vref_droop_supply_dip vref_droop_shallow_dip vref_droop_line_step vref_droop_enable "
+          "vref_droop_dip_mismatch vref_droop_shallow_dip_mismatch", "%", typical="vref_droop_line_step"),
+    Entry("Settling to 1% after a dip to 1.2 V", "each corner's supply, 50 us at 1.2 V, code 13 reloaded",
+          "", "startup_shallow_dip", "ms"),
+    Entry("Highest VBG while the start-up fires", "ramps, deep dip and EN rise, and a 10 us ramp at ss, 1.95 V, 70 C",
+          "", "vbg_firing_fast vbg_firing_slow vbg_firing_dip vbg_firing_offset vbg_firing_enable "
+          "vbg_firing_fast_hot_high vbg_firing_fast_reg_hot_high", "V"),
+    Entry("Lowest VBG after the start-up's first release", "the same testbenches",
+          "vbg_after_release_fast vbg_after_release_slow vbg_after_release_dip vbg_after_release_offset "
+          "vbg_after_release_enable vbg_after_release_fast_hot_high vbg_after_release_fast_reg_hot_high", "", "V"),
     Entry("Supply current, EN low", "tt, 1.8 V, 27 C", "", "enable_off_current", "nA"),
     Entry("Settling to 1% after EN rises", "full supply, after 1 ms low and after a 10 us pulse",
           "", "enable_wake", "ms"),
