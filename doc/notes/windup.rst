@@ -1,0 +1,168 @@
+Loop windup in a supply dip, and VREF on a supply step
+======================================================
+
+bg_opstage holds the op-amp's first stage off and pulls o1 down while the output mirror has no headroom. A detector compares VBG with pbias. Its PMOS is one output unit with its source and well on VBG and its gate on pbias, so it sees VBG - pbias, which is the output units' VSG less their VSD. Against it, an NMOS sink carries 1/18 of a unit's current, copied from pbias. While the output units are in saturation the detector carries about exp(-VSD/nVT) of a unit and the sink holds its drain (hold) at ground. When VDD - VBG falls to about ln(18) nVT, 100 mV at tt, the detector outruns the sink and hold rises toward VBG. Because both currents come from pbias, the trip point depends only on that ratio and on nVT, not on the loop's own current.
+
+Two devices act on hold:
+
+* A PMOS switch in series with the first stage's tail opens, so the pair stops charging o1 while VBG cannot follow it.
+* An NMOS stack of two W=0.42 L=4 devices pulls o1 down, so a starved op-amp turns the output current down and never up.
+
+The stack is long on purpose. An L=1 stack sank enough to empty o1 in a shallow dip at ff_hot, VBG fell to 0.2 V, and the start-up restarted the core while VREF was still above half its target. The detector's sink holds hold at ground in normal operation, so the stack adds far less than the 0.3 pA that o1 can take at ff_hot (design note "Loop gain that changed sign below 1 Hz"), and a W=0.42 L=1 device pulls hold low while EN is low.
+
+Inside the supply range the detector stays off. At 1.6 V and ss_cold VDD - VBG is 0.36 V, about 11 nVT, and the detector carries about 0.03% of its sink.
+
+Cause
+-----
+
+In a dip to 1.2 V, VBG (1.23 V) lies above the supply, so the output units run in triode. The loop sees VBG low and raises o1 for as long as the dip lasts. At ff_hot o1 rose by 38 mV in 50 us, which sets M6 at about 2.6 times its working current. When VDD returned, the output mirror delivered that current as soon as it regained headroom. VBG followed the supply up to 1.73 V and VREF to 0.727 V, against its target of 0.567 V at code 13, until o1 slewed back.
+
+Results
+-------
+
+You can reproduce every figure below with the command shown and a few lines of numpy on the settle.dat files. Overshoot is the highest VREF from the start of the supply's return to 2 ms, less VREF just before the dip. Droop is the largest fall of VREF below its running maximum once VREF has passed half its target, where the running maximum restarts at each change of the loaded code. All figures come from the schematic of bg_opstage with the extracted core.
+
+``signoff sim signoff/ilmtrimbandgap.toml shallow_dip --corner tt,ss_cold,ff_hot -j 2``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Corner
+     - Overshoot (mV)
+     - Overshoot (%)
+     - Droop (%)
+     - Highest VBG (V)
+   * - before (commit fc67886)
+     - tt
+     - 41.7
+     - 7.32
+     - 8.08
+     - 1.448
+   * - before
+     - ss_cold
+     - 4.8
+     - 0.84
+     - 0.85
+     - 1.277
+   * - before
+     - ff_hot
+     - 159.5
+     - 28.1
+     - 28.4
+     - 1.729
+   * - with the anti-windup
+     - tt
+     - 46.5
+     - 8.17
+     - 9.59
+     - 1.467
+   * - with the anti-windup
+     - ss_cold
+     - 4.6
+     - 0.81
+     - 0.85
+     - 1.272
+   * - with the anti-windup
+     - ff_hot
+     - 2.1
+     - 0.37
+     - 1.04
+     - 1.256
+
+The anti-windup removes the overshoot at ff_hot. At tt the row is still missed. There o1 stays within 3 mV of its working value through the dip, and the overshoot comes from the supply's return itself, which is the line-step problem below on a steeper edge (60 mV/us instead of 35 mV/us).
+
+With the anti-windup removed (fault opstage_windup_removed), the same run reads an overshoot of 167.3 mV (29.5%) at ff_hot.
+
+VREF on a supply step
+---------------------
+
+line_step steps the supply from 1.6 to 1.95 V and back with 10 us edges. The figures below are the largest deviation of VREF from its value before the step, from 1.0 to 1.5 ms, on the line_step deck run at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - tt (mV)
+     - ss_cold (mV)
+     - ff_hot (mV)
+   * - before (commit fc67886)
+     - +34.9 / -32.6
+     - +33.3 / -30.5
+     - +35.5 / -34.0
+   * - with the anti-windup
+     - +38.8 / -36.2
+     - +36.8 / -33.4
+     - +39.8 / -38.2
+
+The row (1% of VREF, about 6 mV) is missed by six times, and the anti-windup adds about 4 mV to the step. The output mirror's drain-voltage dependence is not the main path, because a cascoded output mirror left the step almost unchanged (see below). An AC run of the psrr deck at tt, before this change, shows the output units' VSG (VDD - pbias) following the supply at 2.4 mV/V at DC and at 33 mV/V at 30 kHz, and o1 moving by 9 mV/V at 10 kHz. Two capacitive paths take part:
+
+* The diode must charge the capacitance from pbias to ground (drain overlaps of M6, of the output units and of the start-up's injectors, and the wire) on every edge. The 4 mV lag of pbias at 35 mV/us at ff_hot corresponds to about 0.24 pF, or 8 nA, 11% of the diode current, and the output mirror copies it four times into VBG.
+* The drains of the 16 output units lie in the n-well on VDD. Their junctions (about 0.14 pF from the area and perimeter in the netlist) couple the edge straight into VBG.
+
+The core loop crosses over at 15 to 21 kHz and cannot correct either within a 10 us edge. Because this path also sets the shallow dip at tt, both rows need an output stage whose current does not follow dVDD/dt.
+
+Deep dip
+--------
+
+In supply_dip (to 0.3 V) nothing in the stage works below about 0.7 V, so o1 keeps most of its charge and the anti-windup cannot act in the dip itself. On the return the start-up fires while o1 is still near its working value, and VBG runs to the supply. The detector then trips and the clamp empties o1, so at tt and ss_cold the start-up fires a second time and VREF falls from about 0.53 V to the start-up's park level. The release-count row allows two firings and still holds, and the highest VREF is unchanged at ff_hot (0.614 V against 0.613 V before).
+
+Once a detector on VDD drives the power-down lines in a deep dip, o1 starts from ground and this interaction goes away. You can check this with the supply_dip deck and EN pulled low while VDD is below 1.1 V. The run then shows no overshoot above 0.2% at any corner, with and without the anti-windup, and the same droop in both (3.6, 4.4 and 2.0% at tt, ss_cold and ff_hot, against 3.5, 4.4 and 1.8% before).
+
+Power-down switches
+-------------------
+
+The o1 pull-down (two W=0.42 L=1 in series) and the VREF pull-down in bg_buffer (one W=0.42 L=1) are kept. With 0.9 V on their gates they take o1 from 0.37 V to 37 mV in 1.16, 1.44 and 0.98 us and a 5 pF VREF load from 0.6 V to 60 mV in 0.70, 0.87 and 0.59 us at tt, ss_cold and ff_hot. The EN-low current is 12.5 nA at tt.
+
+Designs tried and not kept
+--------------------------
+
+Every figure in this section comes from the same decks, run on a copy of the configuration with the variant netlist of bg_opstage, at tt, ss_cold and ff_hot, with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Line step, tt / ss_cold / ff_hot (%)
+     - Shallow dip overshoot, tt / ss_cold / ff_hot (%)
+     - Why it was not kept
+   * - Cascoded output mirror, cascode gates fed from pbias through 2 MOhm of res_high_po in the M6 branch
+     - 6.7 / 6.6 / 6.6
+     - not run
+     - no gain on the step
+   * - Cascoded output mirror with its own bias diode (W=0.42 L=6 at 2 nA)
+     - 5.7 / 5.6 / 5.7
+     - not run
+     - the cascodes' drain junctions still couple the edge into VBG
+   * - Same, with an NMOS cascode on M6 (gate on VBG)
+     - 5.2 / 5.2 / 5.1
+     - not run
+     - too little gain for the added devices
+   * - Edge replica: a PMOS diode biased at about 10 nA from a W=10 copy of M6 on o1, 0.24 pF to ground, mirrored 1:1 into pbias
+     - 2.5 / 2.5 / 2.9 (without the clamp)
+     - 3.25 / 2.17 / 1.07 (with an L=1 clamp)
+     - the replica's DC current into pbias makes opamp_gmid read 14.3 for the diode, and the dip at ss_cold gets worse
+   * - Edge replica with 0.2, 0.29, 0.34, 0.39 or 0.51 pF
+     - 2.9 to 4.4 at ff_hot
+     - not run
+     - the replica does not settle like pbias, so the error returns after the edge
+   * - L=1 clamp on o1, no tail switch
+     - not run
+     - 8.2 / 0.80 / 0.18, droop 15.7 at ff_hot
+     - it empties o1 at ff_hot and the core restarts from the zero state
+   * - Clamp limited to 8 nA by a mirror of the detector's bias
+     - not run
+     - 8.2 / 0.81 / 7.6
+     - too weak at ff_hot
+   * - Detector sink of 2 or 4 nA instead of 1 nA (trip near 80 or 55 mV)
+     - not run
+     - 8.2 / 0.81 / 12.1 (2 nA), 8.2 / 0.81 / 24.0 (4 nA)
+     - trips too late at ff_hot
+   * - Tail switch alone, no clamp, with the edge replica
+     - not run
+     - 5.2 / 2.2 / 10.3
+     - o1 holds in the dip, but the pair winds it up on the return edge
+   * - Detector gate on a level-shifted pbias (about 0.12 V lower), trip near 0.22 V
+     - not run
+     - 0 / 0 / 0, droop 16.4 / 1.8 / 18.5
+     - the clamp empties o1 in every dip to 1.2 V and the core restarts
