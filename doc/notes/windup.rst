@@ -70,7 +70,11 @@ You can reproduce every figure below with the command shown and a few lines of n
      - 1.04
      - 1.256
 
-The anti-windup removes the overshoot at ff_hot. At tt the row is still missed. There o1 stays within 3 mV of its working value through the dip, and the overshoot comes from the supply's return itself, which is the line-step problem below on a steeper edge (60 mV/us instead of 35 mV/us).
+The anti-windup removes the overshoot at ff_hot in the nominal run, but it does not yet meet the row:
+
+* At tt there is no windup left to remove. o1 stays within 3 mV of its working value through the dip, and the overshoot comes from the supply's return itself, which is the line-step problem below on a steeper edge (60 mV/us instead of 35 mV/us).
+* At ff_hot the droop reads 1.04%, because VREF keeps falling for about 3 us after the supply starts to return.
+* The trip point has too little margin against mismatch. Over the 30-sample set at ff_hot (``--samples 30``) the overshoot stays near 0.4% in 28 samples but reaches 7.4 and 7.5% in two, and the droop exceeds 1% in 19 samples (median 1.7%, largest 18%). In the three worst samples the start-up fires again. At tt the 30 samples give an overshoot of 5.8 to 8.6%.
 
 With the anti-windup removed (fault opstage_windup_removed), the same run reads an overshoot of 167.3 mV (29.5%) at ff_hot.
 
@@ -97,7 +101,7 @@ line_step steps the supply from 1.6 to 1.95 V and back with 10 us edges. The fig
 
 The row (1% of VREF, about 6 mV) is missed by six times, and the anti-windup adds about 4 mV to the step. The output mirror's drain-voltage dependence is not the main path, because a cascoded output mirror left the step almost unchanged (see below). An AC run of the psrr deck at tt, before this change, shows the output units' VSG (VDD - pbias) following the supply at 2.4 mV/V at DC and at 33 mV/V at 30 kHz, and o1 moving by 9 mV/V at 10 kHz. Two capacitive paths take part:
 
-* The diode must charge the capacitance from pbias to ground (drain overlaps of M6, of the output units and of the start-up's injectors, and the wire) on every edge. The 4 mV lag of pbias at 35 mV/us at ff_hot corresponds to about 0.24 pF, or 8 nA, 11% of the diode current, and the output mirror copies it four times into VBG.
+* The diode must charge the capacitance from pbias to ground (drain overlaps of M6, of the output units and of the start-up's injectors, and the wire) on every edge. pbias lags the supply by about 3 mV at 35 mV/us at ff_hot while o1 moves the other way, which corresponds to about 0.2 pF, or 7 to 9 nA, roughly 10% of the diode current. The output mirror copies it four times into VBG.
 * The drains of the 16 output units lie in the n-well on VDD. Their junctions (about 0.14 pF from the area and perimeter in the netlist) couple the edge straight into VBG.
 
 The core loop crosses over at 15 to 21 kHz and cannot correct either within a 10 us edge. Because this path also sets the shallow dip at tt, both rows need an output stage whose current does not follow dVDD/dt.
@@ -105,14 +109,45 @@ The core loop crosses over at 15 to 21 kHz and cannot correct either within a 10
 Deep dip
 --------
 
-In supply_dip (to 0.3 V) nothing in the stage works below about 0.7 V, so o1 keeps most of its charge and the anti-windup cannot act in the dip itself. On the return the start-up fires while o1 is still near its working value, and VBG runs to the supply. The detector then trips and the clamp empties o1, so at tt and ss_cold the start-up fires a second time and VREF falls from about 0.53 V to the start-up's park level. The release-count row allows two firings and still holds, and the highest VREF is unchanged at ff_hot (0.614 V against 0.613 V before).
+In supply_dip (to 0.3 V) nothing in the stage works below about 0.7 V, so o1 keeps most of its charge and the anti-windup cannot act in the dip itself. Here the power-on reset fires, so the target is taken 19 nominal steps (30.4 mV) above code 13's value until code 13 is loaded again, and the 20 us after that planned step are set aside. The overshoot after the return reads 0.0, 0.0 and 2.9% at tt, ss_cold and ff_hot (0.36, 0.68 and 2.7% before), and up to 5.1% over the 30 samples at ff_hot, with 29 samples above 1%.
 
-Once a detector on VDD drives the power-down lines in a deep dip, o1 starts from ground and this interaction goes away. You can check this with the supply_dip deck and EN pulled low while VDD is below 1.1 V. The run then shows no overshoot above 0.2% at any corner, with and without the anti-windup, and the same droop in both (3.6, 4.4 and 2.0% at tt, ss_cold and ff_hot, against 3.5, 4.4 and 1.8% before).
+On the return the start-up fires while o1 is still near its working value, and VBG runs to the supply. The detector then trips and the clamp empties o1, so at tt and ss_cold the start-up fires a second time and VREF falls from about 0.53 V to the start-up's park level. The release-count row allows two firings and still holds.
+
+Once a detector on VDD drives the power-down lines in a deep dip, o1 starts from ground and both effects go away. You can check this with the supply_dip deck and EN pulled low while VDD is below 1.1 V. The run then shows an overshoot of at most 0.17% at the three corners (none before), and the same droop with and without the anti-windup (3.6, 4.4 and 2.0% at tt, ss_cold and ff_hot, against 3.5, 4.4 and 1.8%).
 
 Power-down switches
 -------------------
 
 The o1 pull-down (two W=0.42 L=1 in series) and the VREF pull-down in bg_buffer (one W=0.42 L=1) are kept. With 0.9 V on their gates they take o1 from 0.37 V to 37 mV in 1.16, 1.44 and 0.98 us and a 5 pF VREF load from 0.6 V to 60 mV in 0.70, 0.87 and 0.59 us at tt, ss_cold and ff_hot. The EN-low current is 12.5 nA at tt.
+
+Other rows
+----------
+
+The anti-windup changes these figures of the existing rows (tt / ss_cold / ff_hot, schematic with the extracted core). Every row still holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - With the anti-windup
+   * - Supply current at tt (nA)
+     - 465.3
+     - 469.8
+   * - Core loop phase margin (deg)
+     - 61.5 to 63.0
+     - 58.6 / 60.6 / 57.3
+   * - Lowest gm/ID (1/V)
+     - 21.36 at ff_hot
+     - 20.06 at ff_hot (diode)
+   * - Supply rejection at 1 kHz (dB)
+     - 41.4 at ss_cold
+     - 43.0 / 41.3 / 44.3
+   * - Start-up releases in supply_dip
+     - 1
+     - 2 / 2 / 1
+
+The gm/ID margin is thinner partly because opamp_gmid counts the detector's 2 nA copy, which returns through the stage's vss, as M6 current.
 
 Designs tried and not kept
 --------------------------
@@ -133,7 +168,7 @@ Every figure in this section comes from the same decks, run on a copy of the con
    * - Cascoded output mirror with its own bias diode (W=0.42 L=6 at 2 nA)
      - 5.7 / 5.6 / 5.7
      - not run
-     - the cascodes' drain junctions still couple the edge into VBG
+     - little gain on the step
    * - Same, with an NMOS cascode on M6 (gate on VBG)
      - 5.2 / 5.2 / 5.1
      - not run
