@@ -96,7 +96,12 @@ def read_settle(path):
             raise SettleError(f"{path} line {number} is not numeric: {line.strip()}") from None
     if not rows:
         raise SettleError(f"{path} holds no data")
-    return dict(zip(names, (np.array(column) for column in zip(*rows))))
+    waves = dict(zip(names, (np.array(column) for column in zip(*rows))))
+
+    # Keep the later of two samples at the same time
+    # ngspice can write a breakpoint twice when it cuts its step there.
+    kept = np.append(waves["time"][1:] != waves["time"][:-1], True)
+    return {name: wave[kept] for name, wave in waves.items()}
 
 
 def crossing(t0, t1, v0, v1, level):

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bandgap.settle import (STEP_V, SettleError, code_target, count_releases, excursion, main, measure,
+from bandgap.settle import (STEP_V, SettleError, code_target, count_releases, excursion, main, measure, read_settle,
                             measure_enable, settle_time)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -689,3 +689,25 @@ def test_planned_step_while_parked_is_no_droop():
     print(f"parked step: {result.excursion}, {result.reason}")
     assert result.reason is None
     assert result.excursion.droop_pct < 0.05
+
+
+def test_file_with_a_repeated_time_keeps_the_later_sample(tmp_path):
+    time, vdd, vref, drop, sense = ramp_run()
+    index = 300
+    columns = [np.insert(wave, index + 1, wave[index]) for wave in (time, vdd, vref, drop, sense)]
+    columns[2][index] = 0.0
+    write_dat(tmp_path / "settle.dat", columns)
+    waves = read_settle(tmp_path / "settle.dat")
+    print(f"repeated time: {waves['time'].size} samples kept of {columns[0].size}")
+    assert waves["time"].size == time.size
+    assert waves["vref"][index] == pytest.approx(vref[index])
+
+
+def test_file_with_time_going_back_fails(tmp_path):
+    time, vdd, vref, drop, sense = ramp_run()
+    time = time.copy()
+    time[300] = time[298]
+    write_dat(tmp_path / "settle.dat", (time, vdd, vref, drop, sense))
+    run = run_cli(tmp_path, "ramp")
+    assert run.returncode != 0
+    assert "increase" in run.stderr
