@@ -10,15 +10,19 @@ xpnp a c 0 0 bg_pnp_array
 * the power-on reset's PTAT copy, with o1 held in the zero state
 .param vsupply=1.6
 vsweep vdds 0 {vsupply}
-vbgs vbgs 0 0
+vbgs vbgs 0 dc 0 pwl(0 0 20u 0 20.01u 1.2)
 xd1 pbs pbs vdds vdds sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xd2 pbs pbs vdds vdds sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xd3 pbs pbs vdds vdds sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xd4 pbs pbs vdds vdds sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 vinj pbs injected 0
 vo1s o1s 0 0
-xpors vdds pors ptats ptats_kill 0 0 bg_por
+xpors vdds pors ptatp ptats_kill 0 0 bg_por
+vcopy ptatp ptats 0
 xstart vdds vbgs injected o1s ptats ptats_kill vdds ens_on ens_off 0 0 bg_startup
+
+* test current beside the injection copy, for the kill's capacity
+iextra 0 ptats 0
 
 .control
 
@@ -38,6 +42,8 @@ set high_v = -10
 set inject_na = 1e9
 set ratio_min = 1e9
 set ratio_max = -1e9
+set kill_ratio_min = 1e9
+set kill_response_us = -1
 foreach supply 1.6 1.95
   alterparam vsupply = $supply
   reset
@@ -77,6 +83,53 @@ foreach supply 1.6 1.95
   if ratio > $ratio_max
     set ratio_max = "$&ratio"
   end
+
+  * kill capacity, the copy plus the test current that lifts the sense node to 0.1 V with VBG up
+  alter vbgs dc = 1.2
+  dc iextra 0 100n 1n
+  let sense = v(xstart.sense)
+  let copy = i(vcopy)
+  let kill_ratio = 0
+  let index = 0
+  let count = length(sense)
+  while index < count
+    if sense[index] > 0.1
+      if copy[index] > 0
+        let kill_ratio = (copy[index] + index * 1n) / copy[index]
+      end
+      let index = count
+    end
+    let index = index + 1
+  end
+  alter vbgs dc = 0
+  echo "startup_release: $supply V, kill holds $&kill_ratio times the injection copy"
+  if kill_ratio < $kill_ratio_min
+    set kill_ratio_min = "$&kill_ratio"
+  end
+
+  * kill response, VBG stepped from 0 to 1.2 V at 20 us with the sense node armed
+  tran 0.1u 60u 0 0.2u
+  let sense = v(xstart.sense)
+  let response = 40
+  if sense[0] > 0.2
+    let index = 0
+    let count = length(sense)
+    while index < count
+      if time[index] > 20u
+        if sense[index] < 0.1
+          let response = (time[index] - 20u) * 1e6
+          let index = count
+        end
+      end
+      let index = index + 1
+    end
+  else
+    echo "startup_release: the sense node is not armed before the step"
+  end
+  echo "startup_release: $supply V, sense node below 0.1 V $&response us after VBG steps to 1.2 V"
+  if response > $kill_response_us
+    set kill_response_us = "$&response"
+  end
 end
 if $core_ok = 0
   echo "startup_release: the open core gives no working point, the branch current is not read"
@@ -88,5 +141,7 @@ echo "release_high_v = $high_v"
 echo "inject_na = $inject_na"
 echo "ratio_min = $ratio_min"
 echo "ratio_max = $ratio_max"
+echo "kill_ratio_min = $kill_ratio_min"
+echo "kill_response_us = $kill_response_us"
 .endc
 .end

@@ -2,7 +2,8 @@
 
 .subckt bg_por vdd por_n ptat ptat_kill vss vsub
 
-* current reference, nVT ln4 over 12 Mohm, about 4 nA at tt
+* current reference, nVT ln4 over 10.6 Mohm, about 4 nA at tt
+* 10.6 Mohm rather than 12 because the limit flag's unit below also draws from nr.
 * W=6 L=12 units keep the pair in weak inversion, where ln4 holds. At 72 um2 a
 * device the pair and the PMOS mirror hold the current to about 2% sigma,
 * because the start-up's injection is a copy of it.
@@ -23,17 +24,30 @@ xr7 r6 r7 vsub sky130_fd_pr__res_high_po w=0.35 l=1000
 xr8 r7 r8 vsub sky130_fd_pr__res_high_po w=0.35 l=1000
 xr9 r8 r9 vsub sky130_fd_pr__res_high_po w=0.35 l=1000
 xr10 r9 r10 vsub sky130_fd_pr__res_high_po w=0.35 l=1000
-xr11 r10 r11 vsub sky130_fd_pr__res_high_po w=0.35 l=1000
-xr12 r11 vss vsub sky130_fd_pr__res_high_po w=0.35 l=1000
+xr11 r10 vss vsub sky130_fd_pr__res_high_po w=0.35 l=600
 
 * PTAT copies for the start-up, one unit for its injection, a third of a unit for its kill
 * Both are cut while the reference is dead, because st then pulls pb to ground and
 * each copy would pass microamps into the start-up. They are cut on st and not on
 * the reset decision, which a DC operating point can leave asserted at full supply.
+* The second switch on each copy opens on the limit flag below.
 xcp copy_inj pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xcs ptat st copy_inj vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs inj_on st copy_inj vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcl ptat limit inj_on vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xck copy_kill pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcks ptat_kill st copy_kill vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcks kill_on st copy_kill vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xckl ptat_kill limit kill_on vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* copy limit flag, high while pb asks for more than about three times the working current
+* A copy of pb through four W=2 L=20 devices in series is weighed against one more
+* reference unit on nr. The unit's current grows only as the drop across the resistor
+* does, so the flag rises while pb lies low after a fast ramp, and both copies open
+* at the same factor. Narrow PMOS do not scale with W here, so the copy is a stack.
+xlu limit nb nr vsub sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlp1 limit pb thin1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlp2 thin1 pb thin2 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlp3 thin2 pb thin3 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlp4 thin3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up and dead-reference flag
 * st is high while the reference is dead. It pulls pb down, which turns on every
