@@ -10,7 +10,7 @@ xpnp a c 0 0 bg_pnp_array
 * the power-on reset's PTAT copy, with o1 held in the zero state
 .param vsupply=1.6
 vsweep vdds 0 {vsupply}
-vbgs vbgs 0 dc 0 pwl(0 0 20u 0 20.01u 1.2)
+vbgs vbgs 0 dc 0 pwl(0 0 10u 0 10.01u 1.2)
 xd1 pbs pbs vdds vdds sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xd2 pbs pbs vdds vdds sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xd3 pbs pbs vdds vdds sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
@@ -86,7 +86,7 @@ foreach supply 1.6 1.95
 
   * kill capacity, the copy plus the test current that lifts the sense node to 0.1 V with VBG up
   alter vbgs dc = 1.2
-  dc iextra 0 100n 1n
+  dc iextra 0 60n 1n
   let sense = v(xstart.sense)
   let copy = i(vcopy)
   let kill_ratio = 0
@@ -107,17 +107,17 @@ foreach supply 1.6 1.95
     set kill_ratio_min = "$&kill_ratio"
   end
 
-  * kill response, VBG stepped from 0 to 1.2 V at 20 us with the sense node armed
-  tran 0.1u 60u 0 0.2u
+  * kill response, VBG stepped from 0 to 1.2 V at 10 us with the sense node armed
+  tran 0.2u 50u 0 0.2u
   let sense = v(xstart.sense)
   let response = 40
   if sense[0] > 0.2
     let index = 0
     let count = length(sense)
     while index < count
-      if time[index] > 20u
+      if time[index] > 10u
         if sense[index] < 0.1
-          let response = (time[index] - 20u) * 1e6
+          let response = (time[index] - 10u) * 1e6
           let index = count
         end
       end

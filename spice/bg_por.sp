@@ -39,11 +39,15 @@ xcks kill_on st copy_kill vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=
 xckl ptat_kill limit kill_on vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * copy limit flag, high while pb asks for more than about three times the working current
-* A copy of pb through four W=2 L=20 devices in series is weighed against one more
-* reference unit on nr. The unit's current grows only as the drop across the resistor
+* A copy of pb through four W=2 L=20 devices in series is weighed against two more
+* reference units on nr. The units' current grows only as the drop across the resistor
 * does, so the flag rises while pb lies low after a fast ramp, and both copies open
 * at the same factor. Narrow PMOS do not scale with W here, so the copy is a stack.
-xlu limit nb nr vsub sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlu1 limit nb nr vsub sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlu2 limit nb nr vsub sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Hold the flag up through a fast ramp, so that the copies cannot pass a pulse
+* while st falls and the flag is still low.
+xlc vdd limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlp1 limit pb thin1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlp2 thin1 pb thin2 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlp3 thin2 pb thin3 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
