@@ -26,11 +26,12 @@ xr9 r8 r9 vsub sky130_fd_pr__res_high_po w=0.35 l=1000
 xr10 r9 r10 vsub sky130_fd_pr__res_high_po w=0.35 l=1000
 xr11 r10 vss vsub sky130_fd_pr__res_high_po w=0.35 l=600
 
-* PTAT copies for the start-up, one unit for its injection, a third of a unit for its kill
-* Both are cut while the reference is dead, because st then pulls pb to ground and
-* each copy would pass microamps into the start-up. They are cut on st and not on
-* the reset decision, which a DC operating point can leave asserted at full supply.
-* The second switch on each copy opens on the limit flag below.
+* PTAT copies for the start-up, one unit for its injection and a W=2 device for its kill
+* The kill copy carries about 2.4 nA at tt against 3.8 nA, because a narrow PMOS
+* does not scale with W. Both copies are cut while the reference is dead, because
+* st then pulls pb to ground and each copy would pass microamps into the start-up.
+* They are cut on st and not on the reset decision, which a DC operating point can
+* leave asserted at full supply. The second switch on each opens on the limit flag.
 xcp copy_inj pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcs inj_on st copy_inj vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcl ptat limit inj_on vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -40,18 +41,20 @@ xckl ptat_kill limit kill_on vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 
 
 * copy limit flag, high while pb asks for more than about three times the working current
 * A copy of pb through four W=2 L=20 devices in series is weighed against two more
-* reference units on nr. The units' current grows only as the drop across the resistor
-* does, so the flag rises while pb lies low after a fast ramp, and both copies open
-* at the same factor. Narrow PMOS do not scale with W here, so the copy is a stack.
+* reference units on nr, whose current grows only with the drop across the resistor.
+* The flag opens both copies at the same factor, so the kill keeps its ratio, and pb
+* lying low after a fast ramp can no longer drive VBG to the rail.
 xlu1 limit nb nr vsub sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlu2 limit nb nr vsub sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* Hold the flag up through a fast ramp, so that the copies cannot pass a pulse
-* while st falls and the flag is still low.
-xlc vdd limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlp1 limit pb thin1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlp2 thin1 pb thin2 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlp3 thin2 pb thin3 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlp4 thin3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* flag held up through a fast ramp
+* Without it the copies passed a pulse of 8.5 times their working current at ff_hot
+* while st fell and the flag was still low.
+xlc vdd limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up and dead-reference flag
 * st is high while the reference is dead. It pulls pb down, which turns on every

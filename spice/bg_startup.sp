@@ -20,11 +20,11 @@ xmkc ptat_kill on kd vsub sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xmr sense o1 vss vsub sky130_fd_pr__nfet_01v8 w=6.4 l=4 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 * VBG kill, two VGS up, on its own PTAT copy
-* A narrow W=0.42 diode against three wide outputs, 18:1. The narrow diode gains on
-* the wide outputs when hot and fast, which holds the release within about 0.21 V
-* over the corners, and the kill still sinks five to ten times the injection copy.
-* Four L=16 top devices in series put the release near 0.85 V. Only a few tens of
-* fF sit on kl, so the kill pulls the sense node down within a few microseconds.
+* Narrow W=0.42 diodes against wide W=2.52 outputs. The narrow diode gains on the
+* outputs when hot and fast, which keeps the release within 0.21 V over the corners,
+* and the kill still sinks 4.8 to 7.2 times the injection copy. The four L=16 top
+* devices set the release near 0.86 V at tt. kl carries only about 15 um2 of gate,
+* so the kill takes the sense node down within 3 us of VBG passing the release.
 xmk1a kd vbg km1 vsub sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmk1b km1 vbg km2 vsub sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmk1c km2 vbg km3 vsub sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -36,8 +36,9 @@ xmk3_2 sense kl vss vsub sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.7308 as=0.7308 
 xmk3_3 sense kl vss vsub sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xmk3_4 sense kl vss vsub sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
-* sense diode and injector, 1:14, about 2.4 branch currents through the 4:1 output mirror
-* W=2 L=4 units keep the sense node small enough to arm and release in microseconds.
+* sense diode and injector, 1:14, 2.2 to 2.6 branch currents through the 4:1 output mirror
+* W=2 L=4 units carry a quarter of the earlier gate area, so the 4 nA copy arms the
+* sense node in about 20 us and the kill empties it in a few.
 xmsd sense sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi1 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi2 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -54,9 +55,10 @@ xmi12 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 xmi13 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi14 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* o1 lift, one sense unit into a 1:3 PMOS mirror
+* o1 lift, one sense unit into a 1:3 PMOS mirror, about 12 nA while armed
 * The replica hands it over with the injection, so o1 stops short of its working
-* point. L=8 keeps the output's leakage into o1 far below 0.3 pA at ff_hot.
+* point. A larger lift left VREF up to 2.7% above its final value. L=8 keeps the
+* outputs' leakage into o1 far below 0.3 pA at ff_hot.
 xml1 lp sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlp lp lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlo1 o1 lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
