@@ -51,9 +51,13 @@ xlp2 thin1 pb thin2 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58
 xlp3 thin2 pb thin3 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlp4 thin3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* flag held up through a fast ramp
-* Without it the copies passed a pulse of 8.5 times their working current at ff_hot
-* while st fell and the flag was still low.
+* flag raised while st is above an NMOS threshold, and held up through a fast ramp
+* A copy switch on st alone still conducts while st lies between the thresholds
+* and pulls pb down, which passed 580 nA into the start-up on the return from a
+* dip. The inverter's strong NMOS trips it just above VT.
+xsip st_low st vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsin st_low st vss vsub sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlpu limit st_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlc vdd limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up and dead-reference flag
