@@ -78,9 +78,9 @@ xmlo6 lift lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps
 xmlk lp kd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * lift passed into o1 by an NMOS
-* A PMOS drain on o1 leaked 1.7 pA into it from its well at ff_hot, so the lift
-* reaches o1 through the source of an NMOS whose gate is two VGS up while armed
-* and falls to ground once the lift stops, which holds it 0.1 V below o1.
+* A PMOS drain on o1 read 1.7 pA of junction current from its well at ff_hot, so
+* the lift reaches o1 through the source of an NMOS. Its gate rises two VGS while
+* the lift runs and otherwise sits near or below o1, so its channel passes fA.
 xmlg gate_lift lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmld1 gate_lift gate_lift gate_mid vsub sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmld2 gate_mid gate_mid vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
