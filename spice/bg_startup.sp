@@ -36,9 +36,9 @@ xmk3_2 sense kl vss vsub sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.7308 as=0.7308 
 xmk3_3 sense kl vss vsub sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xmk3_4 sense kl vss vsub sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
-* sense diode and injector, 1:14, 2.1 to 2.8 branch currents through the 4:1 output mirror
+* sense diode and injector, 1:14, 2.2 to 2.6 branch currents through the 4:1 output mirror
 * W=2 L=4 units carry a quarter of the earlier gate area, so the 4 nA copy arms the
-* sense node in tens of microseconds and the kill empties it in a few.
+* sense node in about 20 us and the kill empties it in a few.
 xmsd sense sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi1 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi2 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -55,26 +55,20 @@ xmi12 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 xmi13 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi14 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* o1 lift, five sense units into a 1:6 PMOS mirror, about 0.1 uA while armed
+* o1 lift, one sense unit into a 1:3 PMOS mirror, about 12 nA while armed
 * The replica and the kill hand it over with the injection, so o1 stops short of
-* its working point.
+* its working point. A stronger lift winds the loop up while a 1 ms ramp is still
+* below 1.5 V, and five units took VREF to 0.678 V at ss_cold.
 xml1 lp sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml2 lp sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml3 lp sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml4 lp sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml5 lp sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlp lp lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlo1 lift lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlo2 lift lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlo3 lift lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlo4 lift lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlo5 lift lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlo6 lift lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * lift cut once the kill holds VBG
 * kd falls to kl once the kill stack carries its whole copy, and the pull-up then
-* takes lp to VDD. Without it the sense units' leakage passed 3 pA into o1, and
-* a lift that ran until the replica took the copy left VREF 2.7% high.
+* takes lp to VDD. Without it the sense unit's leakage passed 3 pA into o1, and
+* a lift that ran until the replica took the copy left VREF 1% high at ff_hot.
 xmlk lp kd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * lift passed into o1 by an NMOS
