@@ -21,7 +21,7 @@ xpors vdds pors ptatp ptats_kill 0 0 bg_por
 vcopy ptatp ptats 0
 xstart vdds vbgs injected o1s ptats ptats_kill vdds ens_on ens_off 0 0 bg_startup
 
-* test current beside the injection copy, for the kill's capacity
+* add a test current beside the injection copy, for the kill's capacity
 iextra 0 ptats 0
 
 .control
@@ -84,7 +84,7 @@ foreach supply 1.6 1.95
     set ratio_max = "$&ratio"
   end
 
-  * kill capacity, the copy plus the test current that lifts the sense node to 0.1 V with VBG up
+  * read the kill's capacity, the copy plus the test current that lifts the sense node to 0.1 V with VBG up
   alter vbgs dc = 1.2
   dc iextra 0 60n 1n
   let sense = v(xstart.sense)
@@ -101,13 +101,16 @@ foreach supply 1.6 1.95
     end
     let index = index + 1
   end
+  if kill_ratio = 0
+    echo "startup_release: the sense node never reaches 0.1 V in the sweep, the kill's ratio is not read"
+  end
   alter vbgs dc = 0
   echo "startup_release: $supply V, kill holds $&kill_ratio times the injection copy"
   if kill_ratio < $kill_ratio_min
     set kill_ratio_min = "$&kill_ratio"
   end
 
-  * kill response, VBG stepped from 0 to 1.2 V at 10 us with the sense node armed
+  * time the kill, VBG stepped from 0 to 1.2 V at 10 us with the sense node armed
   tran 0.2u 50u 0 0.2u
   let sense = v(xstart.sense)
   let response = 40

@@ -23,7 +23,7 @@ xmr sense o1 vss vsub sky130_fd_pr__nfet_01v8 w=6.4 l=4 ad=1.856 as=1.856 pd=13.
 * Narrow W=0.42 diodes against wide W=2.52 outputs. The narrow diode gains on the
 * outputs when hot and fast, which keeps the release within 0.21 V over the corners,
 * and the kill still sinks 4.8 to 7.2 times the injection copy. The four L=16 top
-* devices set the release near 0.86 V at tt. kl carries only about 15 um2 of gate,
+* devices set the release near 0.86 V at tt. kl carries only about 12 um2 of gate,
 * so the kill takes the sense node down within 3 us of VBG passing the release.
 xmk1a kd vbg km1 vsub sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmk1b km1 vbg km2 vsub sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -36,9 +36,9 @@ xmk3_2 sense kl vss vsub sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.7308 as=0.7308 
 xmk3_3 sense kl vss vsub sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xmk3_4 sense kl vss vsub sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
-* sense diode and injector, 1:14, 2.2 to 2.6 branch currents through the 4:1 output mirror
+* sense diode and injector, 1:14, 2.1 to 2.8 branch currents through the 4:1 output mirror
 * W=2 L=4 units carry a quarter of the earlier gate area, so the 4 nA copy arms the
-* sense node in about 20 us and the kill empties it in a few.
+* sense node in tens of microseconds and the kill empties it in a few.
 xmsd sense sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi1 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi2 pbias sense vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
