@@ -153,8 +153,8 @@ Designs tried and not kept
      - Release 0.815, 0.93, 0.66 V, response 16, 24, 9 us.
    * - Top stacks of three or six L=20 devices
      - The whole bench found no operating point at ss_cold.
-   * - Limit flag weighed against a W=0.42 PMOS copy
-     - The narrow PMOS carried 1.8 nA against 3.5 nA for a W=6 unit, so the flag sat high in DC and cut the copies.
+   * - Limit flag weighed against a copy of pb through two W=0.42 L=12 PMOS in series
+     - The narrow pair carried 1.8 nA against 3.5 nA for a W=6 unit, so the flag sat high in DC and cut the copies.
    * - Limit flag on three reference units, without the hold
      - The copy passed 42 nA, 8.5 times its working current, for about 1 us in a 10 us ramp at ff_hot. With the hold added the ramp fired twice at ff_hot, and VBG fell to 0.35 V between the releases.
    * - Limit flag on two reference units with the hold, raised by an NMOS follower from st in place of the inverter
