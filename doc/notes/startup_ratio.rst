@@ -135,7 +135,7 @@ At the five crossings (`signoff sim` of the crossings configuration typed out ag
    * - powerup_slow, releases and VREF peak
      - 1 everywhere; 0.601 to 0.620 V
 
-Over 30 samples at ss_cold and ff_hot, the 10 us ramp counts one release in every sample, the highest VBG while firing is 1.09 V and the lowest VBG after the release 0.81 V, and startup_idle stays at or below 8.7 nA. The 1 ms ramp also counts one release in every sample, with VBG at most 1.09 V while firing and at least 0.81 V after, and VREF peaks at 0.624 V (ff_hot), against 0.611 V for the fifth design.
+Over 30 samples at ss_cold and ff_hot, the 10 us ramp counts one release in every sample, the highest VBG while firing is 1.09 V and the lowest VBG after the release 0.81 V, and startup_idle stays at or below 8.7 nA. The 1 ms ramp also counts one release in every sample, with VBG at most 1.09 V while firing and at least 0.81 V after, and VREF peaks at 0.624 V (ff_hot), against 0.611 V for the fifth design. The dip counts no release in any sample, and VREF peaks at 0.615 V at ss_cold and 0.628 V at ff_hot, against 0.644 V at ff_hot for the fifth design.
 
 The fault tests/faults/startup_copy_bound_removed.patch ties both limit switches to VSS, so the copies are cut on st alone. On a copy of the worktree with the patch applied, the 10 us ramp at ss_hot_high counts two releases, VBG reaches 1.58 V while the start-up fires and falls to 0.61 V after the first release. At tt, ss_cold and ff_hot the ramp also fires twice with VBG at 1.50 to 1.58 V, and at ff_hot VBG falls to 0.57 V.
 
