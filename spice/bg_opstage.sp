@@ -3,13 +3,8 @@
 .subckt bg_opstage o1 tail out pbias on off vdd vss vsub
 
 * tail, 2 units of the pbias diode, about 36 nA at tt
-xmt1 tail pbias ts vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xmt2 tail pbias ts vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-
-* tail switch, opened by the headroom detector
-* Wide enough in strong inversion to drop under 1 mV of the 0.2 V that the tail
-* has at ss_cold. With the tail off the first stage stops charging o1.
-xmts ts hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmt2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * second stage, 3.75 times the mirror's width at its length, a quarter of the output current
 xm6_1 pbias o1 vss vsub sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
@@ -48,25 +43,6 @@ xmo16 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.5
 * invert. 5 pF rather than 8 pF lets o1 charge in time on a starved 1 ms ramp.
 xcc1 o1 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcc2 o1 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-
-* headroom detector, one output unit from VBG against 1/18 of a unit
-* The detector sees VBG - pbias, so it outruns its sink once VDD - VBG falls to
-* about ln(18) nVT (100 mV at tt), where the output units leave saturation.
-* Its well is its source, VBG, so it is drawn in a well of its own.
-xmwd hold pbias out out sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xmwc wd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwn wd wd vss vsub sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmws hold wd vss vsub sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* hold the detector output low while off is high
-xmhe hold off vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* anti-windup clamp on o1, on while the detector trips
-* L=4 keeps the pull weak, because an L=1 clamp emptied o1 in a dip at ff_hot
-* and the core restarted from the zero state. The stack of two keeps the leakage
-* into o1 well under 0.3 pA at ff_hot.
-xmh1 o1 hold hc vsub sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmh2 hc hold vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-down switches, off while on is high
 * pbias is pulled to VDD and o1 to ground. The o1 pull-down is a stack of two

@@ -1,7 +1,12 @@
 Loop windup in a supply dip, and VREF on a supply step
 ======================================================
 
-bg_opstage holds the op-amp's first stage off and pulls o1 down while the output mirror has no headroom. A detector compares VBG with pbias. Its PMOS is one output unit with its source and well on VBG and its gate on pbias, so it sees VBG - pbias, which is the output units' VSG less their VSD. Against it, an NMOS sink carries 1/18 of a unit's current, copied from pbias. While the output units are in saturation the detector carries about exp(-VSD/nVT) of a unit and the sink holds its drain (hold) at ground. When VDD - VBG falls to about ln(18) nVT, 100 mV at tt, the detector outruns the sink and hold rises toward VBG. Because both currents come from pbias, the trip point depends only on that ratio and on nVT, not on the loop's own current.
+The op-amp's output stage has no anti-windup, and VREF still follows a fast supply edge. Both repairs below were built and simulated and neither is in the netlist. The anti-windup removed the overshoot of a dip to 1.2 V at ff_hot, but it gave the macro a second DC state: with it, the model testbench found no working point at ss_cold (10 C, 1.6 V) and the block testbench of the op-amp lost its output for a 0.1 V step of its level, and the trimmed testbench read a dead core at one point of sample 10 at ff_hot (CI-equivalent `signoff run signoff/ilmtrimbandgap.toml` on the merged netlists; model_agreement and trimmed are binding rows). The detector's hold node floats once pbias is at VDD, so in the zero state it can keep the tail switch open and o1 clamped. With the stage restored, model_agreement reads 0.0012 to 0.0019 mV and trimmed at most 1.88 mV over 30 samples at ff_hot (`signoff sim ... model --corner tt,ss_cold,ff_hot` and `signoff sim ... trimmed --corner ff_hot --samples 30`, schematic with the extracted core). The shallow dip's and the line step's rows therefore stand in signoff/pending. A headroom detector whose output is defined in the zero state, for example one pulled to its idle level by the power-down lines and by a start-up-independent leak, is the next design to try.
+
+The anti-windup as tried
+------------------------
+
+The tried bg_opstage held the op-amp's first stage off and pulls o1 down while the output mirror has no headroom. A detector compares VBG with pbias. Its PMOS is one output unit with its source and well on VBG and its gate on pbias, so it sees VBG - pbias, which is the output units' VSG less their VSD. Against it, an NMOS sink carries 1/18 of a unit's current, copied from pbias. While the output units are in saturation the detector carries about exp(-VSD/nVT) of a unit and the sink holds its drain (hold) at ground. When VDD - VBG falls to about ln(18) nVT, 100 mV at tt, the detector outruns the sink and hold rises toward VBG. Because both currents come from pbias, the trip point depends only on that ratio and on nVT, not on the loop's own current.
 
 Two devices act on hold:
 
@@ -201,3 +206,12 @@ Every figure in this section comes from the same decks, run on a copy of the con
      - not run
      - 0 / 0 / 0, droop 16.4 / 1.8 / 18.5
      - the clamp empties o1 in every dip to 1.2 V and the core restarts
+
+Edge injector, tried and not kept
+---------------------------------
+
+A further design fed the charge of pbias's ground capacitance from a replica instead of the diode. A PMOS diode (W=2 L=0.5), biased by a copy of M6 on o1 (W=10 L=4, about 13 nA at tt) and loaded by a 6.7 um square MIM capacitor to ground, drove four injector copies (W=2 L=0.5) into pbias, and four devices from pbias to vss with their gates on o1 returned the injected DC current so that M6 kept its working point. The injector was sized to overshoot, so that VBG fell by about 30 mV on a rising edge and offset the coupling of the ladder's tap tree, and a 10.2 um square MIM capacitor from VDD to B hid that dip from the loop.
+
+It brought line_step from 6.47 / 6.12 / 6.64% over and 6.05 / 5.58 / 6.41% under to 0.84 / 1.17 / 1.27% over and 0.96 / 0.84 / 1.26% under at tt, ss_cold and ff_hot, and to 1.25 to 1.41% over at the five crossings (``signoff sim signoff/ilmtrimbandgap.toml line_step --corner tt,ss_cold,ff_hot``, schematic with the extracted core). It was not kept, because it moved other rows the wrong way: the shallow dip's droop rose to 7.2% at tt and 5.9% at ss_cold, the deep dip's droop to 24% at ff_hot, and the supply current by 64 nA to 534 nA at tt. The replica's MIM capacitor also spreads differently over the capacitance corners from pbias's junction and overlap capacitance, so ss_cold and ff_hot wanted different sizes.
+
+Two findings of that work bound what bg_opstage alone can do. At a fixed o1 the stage's output current rises by about 20% per volt of VDD, which the loop removes only at its 15 to 21 kHz crossover. And the ladder's tap tree couples the edge into vtap through the gates of its switches, which sit on VDD: with VBG held still by 10 nF in a scratch copy of the deck, vtap still moved by 13 to 15 mV and VREF by 1.6 to 1.7% at all three corners. A line step inside 1% therefore needs a tap tree whose switch gates do not follow the supply as well as an output stage that holds VBG.
