@@ -63,11 +63,11 @@ ENTRIES = (
           "vref_droop_dip_mismatch vref_droop_shallow_dip_mismatch", "%", typical="vref_droop_line_step"),
     Entry("Settling to 1% after a dip to 1.2 V", "each corner's supply, 50 us at 1.2 V, code 13 reloaded",
           "", "startup_shallow_dip", "ms"),
-    Entry("Highest VBG while the start-up fires", "ramps, deep dip and EN rise, and a 10 us ramp at ss, 1.95 V, 70 C",
-          "", "vbg_firing_fast vbg_firing_slow vbg_firing_dip vbg_firing_offset vbg_firing_enable "
+    Entry("Highest VBG while the start-up fires", "ramps and EN rise, and a 10 us ramp at ss, 1.95 V, 70 C",
+          "", "vbg_firing_fast vbg_firing_slow vbg_firing_offset vbg_firing_enable "
           "vbg_firing_fast_hot_high vbg_firing_fast_reg_hot_high", "V"),
     Entry("Lowest VBG after the start-up's first release", "the same testbenches",
-          "vbg_after_release_fast vbg_after_release_slow vbg_after_release_dip vbg_after_release_offset "
+          "vbg_after_release_fast vbg_after_release_slow vbg_after_release_offset "
           "vbg_after_release_enable vbg_after_release_fast_hot_high vbg_after_release_fast_reg_hot_high", "", "V"),
     Entry("Supply current, EN low", "tt, 1.8 V, 27 C", "", "enable_off_current", "nA"),
     Entry("Settling to 1% after EN rises", "full supply, after 1 ms low and after a 10 us pulse",

@@ -269,6 +269,71 @@ The built circuit was read again, with the start-up's node waveforms after a 10 
      - When the four tries at an operating point fail, bandgap/trimmed.py settles a 1 ms transient from the last good point with the new temperature, supply and code, and solves the operating point again from its end, twice at most. Every check applies to the final point, and a point that still fails fails its sample.
      - trimmed with 100 samples at ss_cold and ff_hot on the netlists before the fifth start-up: 2 and 1 samples at 1000 mV before the fix, none after, worst 1.87 and 2.09 mV (design note "Operating points that are not equilibria"). On the current netlists, 100 samples a corner: no sample at 1000 mV, seven points in seven samples solved again from a settled transient, worst trimmed error 2.26, 2.00 and 2.29 mV and tester shift at most 0.187 mV at tt, ss_cold and ff_hot (runs/trimmed_100.txt).
 
+Review of the built fifth start-up, the enable pin and the OTP read path
+------------------------------------------------------------------------
+
+The landing was read as a circuit, from its netlists, its figures at the corners, the crossings and the mismatch set, and its node waveforms in a 10 us ramp, the enable sequence, a 200 ms supply ramp and supply steps and dips. Findings 26 to 30 come from those runs, 31 onward from a separate reader of the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 26
+     - The loop winds up while the supply is low. In a dip to 1.2 V the output PMOS drops into triode, o1 rises by 37 mV, and when VDD returns VREF runs to 0.727 V against 0.567 V at ff_hot. A deep dip leaves o1 at its working value and VREF overshoots by up to 0.636 V over 30 samples. A supply step inside the range moves VREF from 0.563 to 0.633 V at ff_hot, because the output mirror's current follows its drain voltage, and the worst PSRR is 13 to 14 dB.
+     - high
+     - Anti-windup in bg_opstage: a headroom detector (one output unit from VBG against 1/18 of a unit) opens a switch in the first stage's tail and pulls o1 down through an L=4 stack while the output units lack headroom. The line-step and shallow-dip testbenches and the overshoot and droop rows in every power-up, dip, step and enable testbench. The output mirror's supply dependence on a fast edge is not repaired (design note "Loop windup in a supply dip, and VREF on a supply step").
+     - line_step and shallow_dip at every corner, with rows of the project's own on overshoot and droop in every power-up, dip, step and enable testbench, the dip rows also over 30 samples at ff_hot. Missed and in signoff/pending (signoff run of commit 5081a20): line step 5.2 to 5.6%, shallow dip 27.7% at ff_hot and 22 to 32% over 30 samples, deep dip 3.46%. The worst PSRR from 10 Hz to 1 MHz is printed beside the 1 kHz figure (12 to 15 dB). The anti-windup and an edge injector were built and not kept (design note "Loop windup in a supply dip, and VREF on a supply step").
+   * - 27
+     - The kill's mirror is two minimum-width devices, so its 2:1 margin over the injection copy is about two sigma of their mismatch, and in about one sample in 30 at some skews the push never falls to a tenth.
+     - medium
+     - Kill mirror of two narrow diodes (W=0.42 L=2) against four wide outputs (W=2.52 L=1), 4.8 to 7.2 times the injection copy.
+     - kill_ratio over 30 samples at every corner: at least 3.9 against 3 (startup_release, signoff run of commit 5081a20); startup_release_low and _high now run 30 samples.
+   * - 28
+     - The release window holds only nominally: over 30 samples at the skews the release reaches 0.69 V hot and 1.015 V cold.
+     - low
+     - Kill top device of four W=0.42 L=16 in series, release centred at 0.865 V at tt; the narrow diode's gain against the wide outputs when hot offsets the fall of the two VGS.
+     - startup_release_low and startup_release_high over 30 samples at every corner: 0.735 to 0.97 V (signoff run of commit 5081a20), and 0.71 to 0.99 V over 30 samples at ss_cold_reslow and ff_hot_reshigh on the kill and copies as built (design note "Start-up injection and its hand-over to the loop").
+   * - 29
+     - A 10 us ramp fires the start-up twice at the ss_hot_high crossing: the copies carry microamps while the reference's mirror line lies low, VBG runs to 1.9 V and falls to 0.28 V before the second firing.
+     - medium
+     - bg_por raises a limit flag that opens both copy switches together whenever pb asks for more than about three times the working current or the start flag is above an NMOS threshold, with a capacitor holding it through a fast ramp, so both copies carry at most 3.0 to 3.6 times their working value. The copies are never cut on the reset decision.
+     - startup_releases rows at most 1, and the 10 us ramps at ss, 1.95 V and 70 C in rows of their own: one release, VBG at most 1.3 V while firing and at least 0.6 V after (signoff run of commit 5081a20). tests/faults/startup_copy_bound_removed.patch fires the start-up twice there with VBG at 1.58 V.
+   * - 30
+     - After firing, VBG parks in the release window for 0.25 to 0.45 ms while o1 charges at about 6 nA, and the sense node needs about 0.1 ms to arm after EN rises, so the EN wake takes 0.32 to 0.68 ms.
+     - low
+     - Sense diode, injector and lift input as W=2 L=4 units (a quarter of the gate area), and a lift of o1 by one sense unit through a 1:3 mirror and an NMOS pass, cut by the kill once it holds VBG. A stronger lift wound the loop up in a 1 ms ramp and is recorded, not kept.
+     - wake_enable and wake_10us at most 0.2 ms: missed, 0.20 to 0.34 and 0.23 to 0.36 ms (signoff run of commit 5081a20); three lift designs recorded in the start-up note, in signoff/pending.
+   * - 31
+     - A reset of o1 and pbias driven by the power-on reset's decision, a latch or a start flag can hold the core dead in a DC operating point.
+     - high
+     - No reset acts in DC: the power-down lines follow EN alone. benches/op_reset.sp solves the macro at 1.6, 1.8 and 1.95 V from a .nodeset that forces the start flag high.
+     - op_reset at 1.6, 1.8 and 1.95 V from the start flag forced high: met at every corner (signoff run of commit 5081a20) and at the five crossings. A supply detector tried for the deep dip left every plain operating point on a dead core once merged with the sixth start-up and was not kept (design note "Supply reset after a deep dip").
+   * - 32
+     - A kill mirror sized for matching is too slow, because only the 1.3 nA kill copy charges its node, and VBG runs past the window before it engages.
+     - high
+     - The kill's ratio comes from the diode's narrowness, not from matching area, so its node charges fast.
+     - kill_response at most 10 us: 0.5 to 2.7 us (signoff run of commit 5081a20).
+   * - 33
+     - A zero-state restart that resets only o1 and pbias leaves VREF at its held value through the dip, and the buffer then drags it down to the start-up's park level.
+     - medium
+     - Not built, because the supply detector was not kept (finding 31). The droop rows of every testbench read this case.
+     - The droop rows of every testbench. The reset is in signoff/pending (supply_reset).
+   * - 34
+     - Release-count rows of one cannot fail at the three CI corners, which already fire once.
+     - medium
+     - The 10 us ramps also run at ss, 1.95 V and 70 C with the slow corner's passives (the ss_hot_high crossing) in rows of their own, and a planted fault removes the copy bound.
+     - startup_releases_fast_hot_high and _fast_reg_hot_high with the vbg_firing and vbg_after_release rows beside them: met (signoff run of commit 5081a20); the copy-bound fault flips startup_releases_fast_hot_high.
+   * - 35
+     - An absolute 0.630 V peak row lets a shallow dip step VREF by 11% from code 13 and still pass.
+     - low
+     - Overshoot rows against the target of the code loaded at each moment, at most 1% above it.
+     - vref_over_shallow_dip and the other overshoot rows: missed for the shallow dip and the deep dip, in signoff/pending (signoff run of commit 5081a20).
+
 Open question of the plan
 -------------------------
 

@@ -121,7 +121,9 @@ Rows that are not met yet, and parts of the specification that are not built yet
 
 ## Power-up
 
-bg_por gives the start-up two copies of its PTAT reference current, cut while its reference is dead. From the zero state the start-up mirrors the first one into pbias, so the output mirror pushes two to three times the core's branch current into VBG at both supply limits, over every corner and the mismatch set (startup_ratio_low and startup_ratio_high). A kill on VBG, biased by the second copy, holds VBG between 0.74 and 0.96 V (startup_release) while the op-amp's compensation node o1 charges. A replica of the second stage M6, with its gate on o1, then takes the copy away from the start-up's sense diode, so the injection fades as M6 takes the current over and the pbias diode current never steps. The start-up therefore fires once per power-up, dip or wake at the three corners (the startup_releases rows, which allow two), and draws under 10 nA, its copies included, once the core is up (startup_idle, read from a replica of the start-up with its own supply). The compensation capacitor sits from o1 to ground, so pbias follows VDD during a supply ramp and the output mirror stays off until the start-up fires. VREF then rises to its final value without overshoot after a 10 us or a 1 ms supply ramp (design note "Start-up injection and its hand-over to the loop").
+bg_por gives the start-up two copies of its PTAT reference current. A limit flag in bg_por opens both copies together while its reference's start flag is up or its mirror line asks for more than about three times the working current, so neither copy carries more than 3.0 to 3.6 times its working value in a fast ramp and the kill keeps its ratio. From the zero state the start-up mirrors the first copy into pbias, so the output mirror pushes two to three times the core's branch current into VBG at both supply limits, over every corner and the mismatch set (startup_ratio_low and startup_ratio_high). A kill on VBG, biased by the second copy through a mirror of narrow diodes against wide outputs, sinks at least three times the injection copy in every sample (kill_ratio), answers a VBG step within a few microseconds (kill_response) and holds VBG between 0.7 and 1.0 V over the mismatch set (startup_release_low and startup_release_high). While the start-up is armed it also lifts o1 by one sense unit's current, until the kill holds VBG. A replica of the second stage M6, with its gate on o1, then takes the copy away from the start-up's sense diode, so the injection fades as M6 takes the current over and the pbias diode current never steps. The start-up fires at most once per power-up and wake at the three corners and at slow process, 1.95 V and 70 C (the startup_releases rows), VBG stays below 1.3 V while it fires and above 0.6 V after it lets go (the vbg_firing and vbg_after_release rows), and it draws under 10 nA once the core is up (startup_idle, read from a replica of the start-up with its own supply). In a dip to 0.3 V the start-up does not fire, because o1 keeps its charge and the loop brings VBG back above the release before the copies reopen. The compensation capacitor sits from o1 to ground, so pbias follows VDD during a supply ramp and the output mirror stays off until the start-up fires (design note "Start-up injection and its hand-over to the loop").
+
+Every power-up, dip, line-step and enable testbench prints how far VREF rises above its target and how far it falls once past half of it, where the target follows the code that the register holds at each moment, and rows of the project's own hold both at 1%. Three cases still miss them and stand in signoff/pending: VREF overshoots after a deep dip because o1 keeps its working charge through it, the loop winds up in a dip to 1.2 V, and a 10 us supply step inside the range moves VREF by about 6% because pbias lags the supply by a few millivolts and the output mirror multiplies the error (design notes "Loop windup in a supply dip, and VREF on a supply step" and "Supply reset after a deep dip").
 
 bg_por holds POR_N low until VDD passes 1.18 to 1.41 V and asserts it again below 1.05 to 1.28 V (por_trip and por_release in the results table). The register then holds 32, raises request once the reset is released, and takes the trimmed code from the OTP read path. supply_dip, powerup_fast_reg and powerup_slow_reg run this with bg_por in transistors and trim_top's RTL in Icarus through d_cosim, with a behavioural OTP programmed with code 13 that answers at its longest access time. They fail unless the register reads 13 before the dip and at the end and VREF lies within one step of code 13's DC value. The register's supply model scrambles its code below 0.5 V and ignores clock and reset below 1.0 V (design note "Power-on reset that never tripped").
 

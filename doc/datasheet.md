@@ -63,35 +63,40 @@ The code must be loaded within 122 us of request rising. The read path loads a g
 ## Electrical characteristics
 
 <!-- characteristics begin: written by python3 -m bandgap.datasheet, do not edit by hand -->
-Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit 4f66d59 (8 cores, 2026-12-25). Minimum and maximum are the least and greatest over the corners (and mismatch samples where the conditions say so), typical is the tt value.
+Figures from the sign-off run `signoff run signoff/ilmtrimbandgap.toml` of commit 5081a20 (8 cores, 2026-12-25). Minimum and maximum are the least and greatest over the corners (and mismatch samples where the conditions say so), typical is the tt value.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | From |
 |---|---|---|---|---|---|---|
-| Output voltage, mid code, untrimmed | each corner's supply and temperature | 0.5973 | 0.5993 | 0.6003 | V | macro, extracted core |
-| Output voltage, mid code, untrimmed, mismatch | tt, 1.8 V, 27 C, 30 mismatch samples | 0.5848 | 0.6021 | 0.6116 | V | macro, extracted core |
-| Error after the 27 C trim | 0 to 70 C, 1.6 to 1.95 V, every corner, 30 samples each |  | 1.077 | 1.996 | mV | macro, extracted core |
+| Output voltage, mid code, untrimmed | each corner's supply and temperature | 0.5973 | 0.5992 | 0.6003 | V | macro, extracted core |
+| Output voltage, mid code, untrimmed, mismatch | tt, 1.8 V, 27 C, 30 mismatch samples | 0.5806 | 0.6015 | 0.609 | V | macro, extracted core |
+| Error after the 27 C trim | 0 to 70 C, 1.6 to 1.95 V, every corner, 30 samples each |  | 0.9939 | 2.151 | mV | macro, extracted core |
 | Trim step | every code, each corner | 1.586 | 1.591 | 1.6 | mV | macro, extracted core |
 | Trim range below mid code | code 32 to 0 | 50.77 | 50.94 |  | mV | macro, extracted core |
 | Trim range above mid code | code 32 to 63 | 49.22 | 49.38 |  | mV | macro, extracted core |
-| Line regulation | 1.6 to 1.95 V |  | 0.109 | 0.1162 | mV | macro, extracted core |
-| Supply current | tt, 1.8 V, 27 C |  | 465.3 | 465.3 | nA | macro, extracted core |
-| Settling to 1% after a 10 us supply ramp | mid code |  | 0.3613 | 0.5201 | ms | macro, extracted core |
-| Settling to 1% after a 1 ms supply ramp | mid code |  | 1.002 | 1.303 | ms | macro, extracted core |
-| Settling to 1% after a 10 us supply ramp, register in the loop | code 13 reloaded |  | 0.3631 | 0.5203 | ms | macro, extracted core |
-| Settling to 1% after a 1 ms supply ramp, register in the loop | code 13 reloaded |  | 1.002 | 1.303 | ms | macro, extracted core |
-| Settling to 1% after a dip to 0.3 V | 1.8 V, 50 us at 0.3 V, code 13 reloaded |  | 0.2044 | 0.2081 | ms | macro, extracted core |
-| Highest VREF during power-up, a dip or a wake | every ramp, dip and enable testbench |  | 0.5993 | 0.613 | V | macro, extracted core |
-| Supply current, EN low | tt, 1.8 V, 27 C |  | 12.46 | 12.46 | nA | macro, extracted core |
-| Settling to 1% after EN rises | full supply, after 1 ms low and after a 10 us pulse |  | 0.4879 | 0.6828 | ms | macro, extracted core |
-| Start-up injection over the branch current | zero state, 1.6 and 1.95 V, 30 samples each corner | 2.171 | 2.326 | 2.696 |  | macro, extracted core |
-| Start-up current once the core is up | each corner |  | 6.219 | 8.195 | nA | macro, extracted core |
-| Power-on reset release, rising VDD | slow ramp | 1.181 | 1.312 | 1.405 | V | bg_por schematic |
-| Power-on reset trip, falling VDD | slow ramp | 1.046 | 1.182 | 1.279 | V | bg_por schematic |
-| Supply rejection | 1 kHz | 41.41 | 43.07 |  | dB | macro, extracted core |
+| Line regulation | 1.6 to 1.95 V |  | 0.1091 | 0.1162 | mV | macro, extracted core |
+| Supply current | tt, 1.8 V, 27 C |  | 465.7 | 465.7 | nA | macro, extracted core |
+| Settling to 1% after a 10 us supply ramp | mid code |  | 0.284 | 0.3633 | ms | macro, extracted core |
+| Settling to 1% after a 1 ms supply ramp | mid code |  | 0.8133 | 1.007 | ms | macro, extracted core |
+| Settling to 1% after a 10 us supply ramp, register in the loop | code 13 reloaded |  | 0.2843 | 0.3641 | ms | macro, extracted core |
+| Settling to 1% after a 1 ms supply ramp, register in the loop | code 13 reloaded |  | 0.9023 | 1.056 | ms | macro, extracted core |
+| Settling to 1% after a dip to 0.3 V | 1.8 V, 50 us at 0.3 V, code 13 reloaded |  | 0.2045 | 0.2081 | ms | macro, extracted core |
+| Highest VREF during power-up, a dip or a wake | every ramp, dip and enable testbench |  | 0.6081 | 0.617 | V | macro, extracted core |
+| VREF above its target after a supply edge or a wake | 10 us and 1 ms ramps, dips to 0.3 and 1.2 V, 1.6 to 1.95 V step, EN rise; dips also 30 samples at ff_hot |  | 5.443 | 31.67 | % | macro, extracted core |
+| Fall of VREF once past half its target | the same testbenches |  | 5.139 | 5.4 | % | macro, extracted core |
+| Settling to 1% after a dip to 1.2 V | each corner's supply, 50 us at 1.2 V, code 13 reloaded |  | 0.02764 | 0.03518 | ms | macro, extracted core |
+| Highest VBG while the start-up fires | ramps and EN rise, and a 10 us ramp at ss, 1.95 V, 70 C |  | 1.004 | 1.058 | V | macro, extracted core |
+| Lowest VBG after the start-up's first release | the same testbenches | 0.8136 | 0.977 |  | V | macro, extracted core |
+| Supply current, EN low | tt, 1.8 V, 27 C |  | 12.97 | 12.97 | nA | macro, extracted core |
+| Settling to 1% after EN rises | full supply, after 1 ms low and after a 10 us pulse |  | 0.2568 | 0.3348 | ms | macro, extracted core |
+| Start-up injection over the branch current | zero state, 1.6 and 1.95 V, 30 samples each corner | 2.182 | 2.329 | 2.736 |  | macro, extracted core |
+| Start-up current once the core is up | each corner |  | 6.211 | 8.199 | nA | macro, extracted core |
+| Power-on reset release, rising VDD | slow ramp | 1.18 | 1.31 | 1.403 | V | bg_por schematic |
+| Power-on reset trip, falling VDD | slow ramp | 1.046 | 1.182 | 1.28 | V | bg_por schematic |
+| Supply rejection | 1 kHz | 41.42 | 43.08 |  | dB | macro, extracted core |
 | Output noise, 0.1 to 10 Hz, peak to peak | estimated from .noise |  | 1092 | 1092 | uV | macro, extracted core |
-| Phase margin, core loop | each corner | 61.53 | 61.85 |  | deg | macro, extracted core |
-| Phase margin, buffer loop | 5 pF and the LDO input pair | 85.46 | 86.23 |  | deg | macro, extracted core |
-| Shift from the tester's 0.1 nA load | 27 C, 1.8 V, 30 samples |  | 0.1561 | 0.1872 | mV | macro, extracted core |
+| Phase margin, core loop | each corner | 60.23 | 60.58 |  | deg | macro, extracted core |
+| Phase margin, buffer loop | 5 pF and the LDO input pair | 85.45 | 86.23 |  | deg | macro, extracted core |
+| Shift from the tester's 0.1 nA load | 27 C, 1.8 V, 30 samples |  | 0.1572 | 0.1795 | mV | macro, extracted core |
 | Model against transistors, untrimmed | mid code, 0 to 70 C |  | 0.0014 | 0.0019 | mV | model and macro |
 <!-- characteristics end -->
 
@@ -133,7 +138,9 @@ When EN rises the macro starts from the zero state as at power-up and VREF settl
 
 ## Power-up and supply dips
 
-The start-up injects a copy of the power-on reset's PTAT current, 2.1 to 2.7 times the core's branch current, while VBG is low, and lets VBG rise to 0.74 to 0.96 V. The op-amp's second stage then takes the current over as its compensation node charges, and the injection fades without a step, so the start-up fires once per power-up, dip or wake at the three corners. VREF rests between 0.35 and 0.43 V for 0.1 to 0.4 ms while that node charges, as the power-up curves show. Its own current is under 10 nA once the core is up.
+The start-up injects a copy of the power-on reset's PTAT current, two to three times the core's branch current, while VBG is low, and lets VBG rise to between 0.7 and 1.0 V. The op-amp's second stage then takes the current over as its compensation node charges, and the injection fades without a step, so the start-up fires once per power-up or wake, also at slow process, 1.95 V and 70 C. VREF rests below its target for 0.1 to 0.3 ms while that node charges, as the power-up curves show. The start-up's own current is under 10 nA once the core is up. In a dip to 0.3 V it does not fire, because the loop brings VBG back before the start-up arms.
+
+After a 1 ms ramp VREF can sag by up to a few percent of its target while the core is parked, after a dip to 0.3 V it overshoots its target by up to 3.5% for about 0.1 ms, and after a dip to 1.2 V, or on a 10 us supply step between 1.6 and 1.95 V, it moves by up to several percent for tens of microseconds (see the table and signoff/pending). A brown-out comparator fed by VREF should therefore be blanked for 0.2 ms after a supply edge of more than 0.3 V in 10 us, and an LDO fed by VREF sees the same step on its reference.
 
 While VDD is below the release voltage of bg_por, POR_N is low and the register holds 32. Once POR_N rises, the register raises request on its second clk edge, and the OTP read path answers with the stored code. VREF settles first toward the mid-code value and then, after the load, to the trimmed value. A dip of the storage capacitor to 0.3 V erases any register. On a slow fall bg_por asserts POR_N at its trip voltage. On a fast fall (10 us edges) it may not assert before VDD drops below the flip-flops' working voltage, where the register takes neither clock nor reset, but on the way back up it holds POR_N low from below 1.0 V until the release voltage, and the cycle repeats.
 
@@ -159,4 +166,4 @@ The three matched leaves are drawn by gdstk scripts and signed off with zero DRC
 
 ## Not yet met
 
-signoff/pending lists every row that is not met, with its best figure and reason, and every part that is not built yet. The stretch goal on noise (30 uV peak to peak) is missed by the PNPs' own flicker noise, as above. The op-amp's output stage, the ladder, the buffer, the start-up and the power-on reset are not drawn yet, and neither is the macro's top cell, so those blocks are simulated from their schematics with estimated wire loads. Flip-flop retention could not be measured in simulation, so the register's testbench model takes 0.5 V for it.
+signoff/pending lists every row that is not met, with its best figure and reason, and every part that is not built yet. VREF's excursions after a deep dip, a dip to 1.2 V and a fast supply step inside the range, its sag after a 1 ms ramp, and the 0.2 ms wake are among them. The stretch goal on noise (30 uV peak to peak) is missed by the PNPs' own flicker noise, as above. The op-amp's output stage, the ladder, the buffer, the start-up and the power-on reset are not drawn yet, and neither is the macro's top cell, so those blocks are simulated from their schematics with estimated wire loads. Flip-flop retention could not be measured in simulation, so the register's testbench model takes 0.5 V for it.
