@@ -292,12 +292,12 @@ The landing was read as a circuit, from its netlists, its figures at the corners
      - The kill's mirror is two minimum-width devices, so its 2:1 margin over the injection copy is about two sigma of their mismatch, and in about one sample in 30 at some skews the push never falls to a tenth.
      - medium
      - Kill mirror of two narrow diodes (W=0.42 L=2) against four wide outputs (W=2.52 L=1), 4.8 to 7.2 times the injection copy.
-     - kill_ratio over 30 samples at every corner: at least 3.9 against 3 (startup_release, signoff run of commit 5081a20); startup_release_low and _high now run 30 samples.
+     - kill_ratio over 30 samples at tt: at least 4.80 against 3 (signoff run of commit 5081a20), and 4.80, 5.58 and 3.91 at least over 30 samples at tt, ss_cold and ff_hot on the same kill (design note "Start-up injection and its hand-over to the loop"). startup_release_low and _high now run 30 samples, as the ratio rows do.
    * - 28
      - The release window holds only nominally: over 30 samples at the skews the release reaches 0.69 V hot and 1.015 V cold.
      - low
      - Kill top device of four W=0.42 L=16 in series, release centred at 0.865 V at tt; the narrow diode's gain against the wide outputs when hot offsets the fall of the two VGS.
-     - startup_release_low and startup_release_high over 30 samples at every corner: 0.735 to 0.97 V (signoff run of commit 5081a20), and 0.71 to 0.99 V over 30 samples at ss_cold_reslow and ff_hot_reshigh on the kill and copies as built (design note "Start-up injection and its hand-over to the loop").
+     - startup_release_low and startup_release_high over 30 samples at tt: 0.855 to 0.88 V (signoff run of commit 5081a20), and 0.735 to 0.97 V over 30 samples at each of the three corners in the start-up note, and 0.71 to 0.99 V over 30 samples at ss_cold_reslow and ff_hot_reshigh on the kill and copies as built (design note "Start-up injection and its hand-over to the loop").
    * - 29
      - A 10 us ramp fires the start-up twice at the ss_hot_high crossing: the copies carry microamps while the reference's mirror line lies low, VBG runs to 1.9 V and falls to 0.28 V before the second firing.
      - medium
@@ -317,7 +317,7 @@ The landing was read as a circuit, from its netlists, its figures at the corners
      - A kill mirror sized for matching is too slow, because only the 1.3 nA kill copy charges its node, and VBG runs past the window before it engages.
      - high
      - The kill's ratio comes from the diode's narrowness, not from matching area, so its node charges fast.
-     - kill_response at most 10 us: 0.5 to 2.7 us (signoff run of commit 5081a20).
+     - kill_response at most 10 us: 0.47 to 2.28 us at the three corners (signoff run of commit 5081a20).
    * - 33
      - A zero-state restart that resets only o1 and pbias leaves VREF at its held value through the dip, and the buffer then drags it down to the start-up's park level.
      - medium

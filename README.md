@@ -60,68 +60,113 @@ The code must be loaded within 122 us of request rising. The read path loads a g
 ## Results
 
 <!-- results begin: written by python3 -m bandgap.results, do not edit by hand -->
-Figures from the CI run `signoff run signoff/ilmtrimbandgap.toml` of commit 4f66d59 (8 cores, 2026-12-25), with verdict PASS. Every bench simulates the drawn core (bg_pnp_array, bg_res and bg_inpair) as extracted from its layout with its capacitance, and the rest of the macro (the op-amp's stage bg_opstage, ladder, buffer, start-up and power-on reset) from its transistor-level schematic. The status column says 'on the schematic' wherever part of the macro is still schematic.
+Figures from the sign-off run `signoff run signoff/ilmtrimbandgap.toml` of commit 5081a20 (8 cores, 2026-12-25; verdict FAIL there only because signoff/pending was written afterwards from its misses), with verdict FAIL. Every bench simulates the drawn core (bg_pnp_array, bg_res and bg_inpair) as extracted from its layout with its capacitance, and the rest of the macro (the op-amp's stage bg_opstage, ladder, buffer, start-up and power-on reset) from its transistor-level schematic. The status column says 'on the schematic' wherever part of the macro is still schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Starts and regulates at mid code after a 10 us supply ramp, typical | at least 0.57, at most 0.63 | 0.59925 | V | tt | 0.59925 | 0.59925 | met on the schematic |
-| Starts and regulates at mid code, inside the trim range, every corner | at least 0.556, at most 0.644 | 0.59728 | V | ff_hot | 0.59728 | 0.60028 | met on the schematic |
-| Supply current at typical, 1.8 V, 27 C, with the extracted core | at most 700 | 465.26 | nA | tt | 465.26 | 465.26 | met on the schematic |
-| Untrimmed output at mid code over the mismatch set, typical | at least 0.57, at most 0.63 | 0.58482 | V | tt sample 18 | 0.58482 | 0.61156 | met on the schematic |
-| Error after the 27 C trim, over 0 to 70 C and 1.6 to 1.95 V, every corner and the mismatch set | at most 6 | 1.9962 | mV | ss_cold sample 11 | 0.3209 | 1.9962 | met on the schematic |
+| Starts and regulates at mid code, inside the trim range, every corner | at least 0.556, at most 0.644 | 0.59728 | V | ff_hot | 0.59728 | 0.60027 | met on the schematic |
+| Supply current at typical, 1.8 V, 27 C, with the extracted core | at most 700 | 465.75 | nA | tt | 465.75 | 465.75 | met on the schematic |
+| Untrimmed output at mid code over the mismatch set, typical | at least 0.57, at most 0.63 | 0.5806 | V | tt sample 18 | 0.5806 | 0.60902 | met on the schematic |
+| Error after the 27 C trim, over 0 to 70 C and 1.6 to 1.95 V, every corner and the mismatch set | at most 6 | 2.1514 | mV | ss_cold sample 2 | 0.315 | 2.1514 | met on the schematic |
 | Smallest trim step over all 63 code steps | at least 1.4 | 1.586 | mV | ff_hot | 1.586 | 1.5936 | met on the schematic |
-| Largest trim step over all 63 code steps | at most 1.8 | 1.6002 | mV | ss_cold | 1.5918 | 1.6002 | met on the schematic |
-| Trim range below mid code (code 32 to code 0) | at least 44 | 50.773 | mV | ff_hot | 50.773 | 51.022 | met on the schematic |
-| Trim range above mid code (code 32 to code 63) | at least 44 | 49.222 | mV | ff_hot | 49.222 | 49.463 | met on the schematic |
-| Output change over a 1.6 to 1.95 V supply sweep | at most 2 | 0.11615 | mV | ss_cold | 0.10902 | 0.11615 | met on the schematic |
-| Settling to 1% after a 10 us supply ramp, from the ramp's start | at most 2 | 0.52012 | ms | ss_cold | 0.23078 | 0.52012 | met on the schematic |
-| Settling to 1% after a 1 ms supply ramp, from the ramp's start | at most 2 | 1.3032 | ms | ss_cold | 0.75272 | 1.3032 | met on the schematic |
-| Settling to 1% after a dip from 1.8 V to 0.3 V and back, from the start of the recovery | at most 2 | 0.20806 | ms | ss_cold | 0.20141 | 0.20806 | met on the schematic |
-| Phase margin of the core loop | at least 45 | 61.53 | deg | ff_hot | 61.53 | 62.96 | met on the schematic |
-| Phase margin of the buffer loop, with the LDO input pair and 5 pF | at least 45 | 85.46 | deg | ff_hot | 85.46 | 86.86 | met on the schematic |
+| Largest trim step over all 63 code steps | at most 1.8 | 1.6001 | mV | ss_cold | 1.5918 | 1.6001 | met on the schematic |
+| Trim range below mid code (code 32 to code 0) | at least 44 | 50.773 | mV | ff_hot | 50.773 | 51.021 | met on the schematic |
+| Trim range above mid code (code 32 to code 63) | at least 44 | 49.222 | mV | ff_hot | 49.222 | 49.462 | met on the schematic |
+| Output change over a 1.6 to 1.95 V supply sweep | at most 2 | 0.11625 | mV | ss_cold | 0.10907 | 0.11625 | met on the schematic |
+| Settling to 1% after a 10 us supply ramp, from the ramp's start | at most 2 | 0.36327 | ms | ss_cold | 0.22832 | 0.36327 | met on the schematic |
+| Settling to 1% after a 1 ms supply ramp, from the ramp's start | at most 2 | 1.0066 | ms | ss_cold | 0.69642 | 1.0066 | met on the schematic |
+| Settling to 1% after a dip from 1.8 V to 0.3 V and back, from the start of the recovery | at most 2 | 0.20808 | ms | ss_cold | 0.20141 | 0.20808 | met on the schematic |
+| Phase margin of the core loop | at least 45 | 60.23 | deg | ff_hot | 60.23 | 61.76 | met on the schematic |
+| Phase margin of the buffer loop, with the LDO input pair and 5 pF | at least 45 | 85.45 | deg | ff_hot | 85.45 | 86.85 | met on the schematic |
 | Output noise, 0.1 to 10 Hz, peak to peak, estimated from .noise | at most 30 | 1092.5 | uV | tt | 1073.5 | 1092.5 | missed on the schematic (stretch) |
-| Supply rejection at 1 kHz | at least 40 | 41.414 | dB | ss_cold | 41.414 | 44.375 | met on the schematic (stretch) |
+| Supply rejection at 1 kHz | at least 40 | 41.419 | dB | ss_cold | 41.419 | 44.385 | met on the schematic (stretch) |
 | Largest difference between the model's untrimmed output and the transistors, 0 to 70 C | at most 1.5 | 0.0019 | mV | ss_cold | 0.0012 | 0.0019 | met on the schematic |
 | Failures of the self-checking trim register bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed trim register, slow and fast corners, 5% derate | at least 0 | 36.425 | ns | tt | 36.425 | 36.425 | met |
 | Worst hold slack of the routed trim register, slow and fast corners, 5% derate | at least 0 | 0.1123 | ns | tt | 0.1123 | 0.1123 | met |
 | Routing and DRC violations of the routed trim register | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Start-up current once the core is up, every corner | at most 10 | 8.1951 | nA | ff_hot | 4.9644 | 8.1951 | met on the schematic |
-| Lowest gm/ID over every op-amp device in the running macro | at least 20 | 21.362 | 1/V | ff_hot | 21.362 | 22.611 | met on the schematic |
-| Lowest VBG at which the start-up lets go, 1.6 and 1.95 V | at least 0.7 | 0.74 | V | ff_hot | 0.74 | 0.955 | met on the schematic |
-| Highest VBG at which the start-up lets go, 1.6 and 1.95 V | at most 1 | 0.96 | V | ss_cold | 0.745 | 0.96 | met on the schematic |
-| Current the start-up pushes into VBG from the zero state over the branch current, least of 1.6 and 1.95 V | at least 2 | 2.1709 |  | tt sample 6 | 2.1709 | 2.4557 | met on the schematic |
-| Current the start-up pushes into VBG from the zero state over the branch current, greatest of 1.6 and 1.95 V | at most 3 | 2.696 |  | tt sample 17 | 2.3859 | 2.696 | met on the schematic |
+| Start-up current once the core is up, every corner | at most 10 | 8.1993 | nA | ff_hot | 4.9563 | 8.1993 | met on the schematic |
+| Lowest gm/ID over every op-amp device in the running macro | at least 20 | 21.362 | 1/V | ff_hot | 21.362 | 22.61 | met on the schematic |
+| Lowest VBG at which the start-up lets go, 1.6 and 1.95 V | at least 0.7 | 0.855 | V | tt sample 2 | 0.855 | 0.875 | met on the schematic |
+| Highest VBG at which the start-up lets go, 1.6 and 1.95 V | at most 1 | 0.88 | V | tt sample 4 | 0.86 | 0.88 | met on the schematic |
+| Current the start-up pushes into VBG from the zero state over the branch current, least of 1.6 and 1.95 V | at least 2 | 2.1819 |  | tt sample 6 | 2.1819 | 2.4744 | met on the schematic |
+| Current the start-up pushes into VBG from the zero state over the branch current, greatest of 1.6 and 1.95 V | at most 3 | 2.7358 |  | tt sample 20 | 2.4148 | 2.7358 | met on the schematic |
 | Smallest VA - VB of the open core while the start-up lets go, VBG 0.7 to 1.0 V | at least 10 | 17.044 | mV | ff_hot | 17.044 | 17.34 | met |
-| Settling after a 1 ms ramp with 3 mV of op-amp offset against the start | at most 2 | 1.3531 | ms | ss_cold | 0.7685 | 1.3531 | met on the schematic |
-| Highest VREF during and after a 10 us supply ramp | at most 0.63 | 0.60028 | V | ss_cold | 0.59729 | 0.60028 | met on the schematic |
-| Highest VREF during and after a 1 ms supply ramp | at most 0.63 | 0.60028 | V | ss_cold | 0.59921 | 0.60028 | met on the schematic |
-| Highest VREF over a dip from 1.8 V to 0.3 V and back | at most 0.63 | 0.61299 | V | ff_hot | 0.59932 | 0.61299 | met on the schematic |
-| Highest VREF during a 1 ms ramp with 3 mV of op-amp offset against the start | at most 0.63 | 0.58094 | V | ss_cold | 0.57985 | 0.58094 | met on the schematic |
-| Settling to 1% after a 10 us supply ramp, bg_por and trim_reg in the loop, code 13 reloaded | at most 2 | 0.52026 | ms | ss_cold | 0.23082 | 0.52026 | met on the schematic |
-| Settling to 1% after a 1 ms supply ramp, bg_por and trim_reg in the loop, code 13 reloaded | at most 2 | 1.3032 | ms | ss_cold | 0.77614 | 1.3032 | met on the schematic |
-| Highest VREF during and after a 10 us supply ramp, register in the loop | at most 0.63 | 0.56997 | V | ss_cold | 0.56713 | 0.56997 | met on the schematic |
-| Highest VREF during and after a 1 ms supply ramp, register in the loop | at most 0.63 | 0.59899 | V | ff_hot | 0.569 | 0.59899 | met on the schematic |
-| Supply at which the power-on reset asserts on a falling VDD, above flip-flop retention (0.5 V) | at least 0.5 | 1.0455 | V | ff_hot | 1.0455 | 1.2794 | met on the schematic |
-| Supply at which the power-on reset releases on a rising VDD, below the lowest supply | at most 1.6 | 1.4052 | V | ss_cold | 1.1811 | 1.4052 | met on the schematic |
-| Supply at which the power-on reset releases, above the flip-flops' working voltage (1.0 V) | at least 1 | 1.1811 | V | ff_hot | 1.1811 | 1.4052 | met on the schematic |
-| VREF moved by the largest DC load of the production measuring path, 0.1 nA, at the trim point | at most 0.3 | 0.1872 | mV | ss_cold sample 18 | 0.1355 | 0.1872 | met on the schematic |
-| Supply current with EN low, from the settled transient, typical | at most 20 | 12.455 | nA | tt | 12.455 | 12.455 | met on the schematic |
-| Settling to 1% after each rise of EN at full supply, from the rise, worst of two | at most 2 | 0.68282 | ms | ss_cold | 0.32486 | 0.68282 | met on the schematic |
-| Highest VREF while EN is toggled at full supply | at most 0.63 | 0.60032 | V | ss_cold | 0.5973 | 0.60032 | met on the schematic |
-| Releases of the start-up after a 10 us supply ramp | at most 2 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Releases of the start-up after a 1 ms supply ramp | at most 2 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Releases of the start-up after a dip from 1.8 V to 0.3 V and back | at most 2 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Releases of the start-up after a 1 ms ramp with 3 mV of op-amp offset against the start | at most 2 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Releases of the start-up after each rise of EN, worst of two | at most 2 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Settling after a 1 ms ramp with 3 mV of op-amp offset against the start | at most 2 | 1.0163 | ms | ss_cold | 0.65205 | 1.0163 | met on the schematic |
+| Highest VREF during and after a 10 us supply ramp | at most 0.63 | 0.60027 | V | ss_cold | 0.59866 | 0.60027 | met on the schematic |
+| Highest VREF during and after a 1 ms supply ramp | at most 0.63 | 0.60825 | V | ff_hot | 0.60027 | 0.60825 | met on the schematic |
+| Highest VREF over a dip from 1.8 V to 0.3 V and back | at most 0.63 | 0.61704 | V | ff_hot | 0.60463 | 0.61704 | met on the schematic |
+| Highest VREF during a 1 ms ramp with 3 mV of op-amp offset against the start | at most 0.63 | 0.58294 | V | ff_hot | 0.58093 | 0.58294 | met on the schematic |
+| Settling to 1% after a 10 us supply ramp, bg_por and trim_reg in the loop, code 13 reloaded | at most 2 | 0.36406 | ms | ss_cold | 0.22899 | 0.36406 | met on the schematic |
+| Settling to 1% after a 1 ms supply ramp, bg_por and trim_reg in the loop, code 13 reloaded | at most 2 | 1.0555 | ms | ss_cold | 0.77633 | 1.0555 | met on the schematic |
+| Highest VREF during and after a 10 us supply ramp, register in the loop | at most 0.63 | 0.56997 | V | ss_cold | 0.56825 | 0.56997 | met on the schematic |
+| Highest VREF during and after a 1 ms supply ramp, register in the loop | at most 0.63 | 0.60825 | V | ff_hot | 0.59996 | 0.60825 | met on the schematic |
+| Supply at which the power-on reset asserts on a falling VDD, above flip-flop retention (0.5 V) | at least 0.5 | 1.0455 | V | ff_hot | 1.0455 | 1.2802 | met on the schematic |
+| Supply at which the power-on reset releases on a rising VDD, below the lowest supply | at most 1.6 | 1.4031 | V | ss_cold | 1.1797 | 1.4031 | met on the schematic |
+| Supply at which the power-on reset releases, above the flip-flops' working voltage (1.0 V) | at least 1 | 1.1797 | V | ff_hot | 1.1797 | 1.4031 | met on the schematic |
+| VREF moved by the largest DC load of the production measuring path, 0.1 nA, at the trim point | at most 0.3 | 0.1795 | mV | ss_cold sample 16 | 0.1325 | 0.1795 | met on the schematic |
+| Supply current with EN low, from the settled transient, typical | at most 20 | 12.967 | nA | tt | 12.967 | 12.967 | met on the schematic |
+| Settling to 1% after each rise of EN at full supply, from the rise, worst of two | at most 2 | 0.33476 | ms | ss_cold | 0.20263 | 0.33476 | met on the schematic |
+| Highest VREF while EN is toggled at full supply | at most 0.63 | 0.6003 | V | ss_cold | 0.59864 | 0.6003 | met on the schematic |
+| Releases of the start-up after a 10 us supply ramp | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Releases of the start-up after a 1 ms supply ramp | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Releases of the start-up after a dip from 1.8 V to 0.3 V and back | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Releases of the start-up after a 1 ms ramp with 3 mV of op-amp offset against the start | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Releases of the start-up after each rise of EN, worst of two | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Highest VREF above its target after a 10 us supply ramp, in percent of the target | at most 1 | 0.2317 | % | ff_hot | 7.4966e-08 | 0.2317 | met on the schematic |
+| Largest fall of VREF once past half its target after a 10 us supply ramp, in percent of the target | at most 1 | 0.077288 | % | ff_hot | 0.026323 | 0.077288 | met on the schematic |
+| Highest VREF above its target after a 1 ms supply ramp, in percent of the target | at most 1 | 1.8381 | % | ff_hot | 6.6637e-09 | 1.8381 | missed on the schematic |
+| Largest fall of VREF once past half its target after a 1 ms supply ramp, in percent of the target | at most 1 | 1.2925 | % | ss_cold | 0.054061 | 1.2925 | missed on the schematic |
+| Highest VREF above its target after a 1 ms ramp with 3 mV of op-amp offset against the start, in percent of the target | at most 1 | 0.87236 | % | ff_hot | 1.1533e-07 | 0.87236 | met on the schematic |
+| Largest fall of VREF once past half its target after a 1 ms ramp with 3 mV of op-amp offset against the start, in percent of the target | at most 1 | 1.3379 | % | ss_cold | 0.052313 | 1.3379 | missed on the schematic |
+| Highest VREF above its target after a 10 us ramp, register in the loop, in percent of the target | at most 1 | 0.19848 | % | ff_hot | 5.9652e-08 | 0.19848 | met on the schematic |
+| Largest fall of VREF once past half its target after a 10 us ramp, register in the loop, in percent of the target | at most 1 | 0.15925 | % | ss_cold | 0.040954 | 0.15925 | met on the schematic |
+| Highest VREF above its target after a 1 ms ramp, register in the loop, in percent of the target | at most 1 | 1.8915 | % | ff_hot | 0.028183 | 1.8915 | missed on the schematic |
+| Largest fall of VREF once past half its target after a 1 ms ramp, register in the loop, in percent of the target | at most 1 | 1.3777 | % | ss_cold | 0.05143 | 1.3777 | missed on the schematic |
+| Highest VREF above its target after a dip from 1.8 V to 0.3 V and back, in percent of the target | at most 1 | 3.4572 | % | ff_hot | 0.74154 | 3.4572 | missed on the schematic |
+| Largest fall of VREF once past half its target after a dip from 1.8 V to 0.3 V and back, in percent of the target | at most 1 | 0.23717 | % | tt | 0.13125 | 0.23717 | met on the schematic |
+| Highest VREF above its target after a dip from the corner's supply to 1.2 V and back, in percent of the target | at most 1 | 27.676 | % | ff_hot | 1.0539 | 27.676 | missed on the schematic |
+| Largest fall of VREF once past half its target after a dip from the corner's supply to 1.2 V and back, in percent of the target | at most 1 | 0.5459 | % | tt | 0.13282 | 0.5459 | met on the schematic |
+| Highest VREF above its target after a supply step from 1.6 V to 1.95 V and back, in percent of the target | at most 1 | 5.5984 | % | ff_hot | 5.1707 | 5.5984 | missed on the schematic |
+| Largest fall of VREF once past half its target after a supply step from 1.6 V to 1.95 V and back, in percent of the target | at most 1 | 5.4003 | % | ff_hot | 4.7787 | 5.4003 | missed on the schematic |
+| Highest VREF above its target after each rise of EN at full supply, in percent of the target | at most 1 | 0.22908 | % | ff_hot | 5.6153e-05 | 0.22908 | met on the schematic |
+| Largest fall of VREF once past half its target after each rise of EN at full supply, in percent of the target | at most 1 | 0.077554 | % | ff_hot | 3.4485e-07 | 0.077554 | met on the schematic |
+| Highest VREF above its target after a dip from 1.8 V to 0.3 V and back, over the mismatch set | at most 1 | 3.6307 | % | ff_hot sample 25 | 3.1748 | 3.6307 | missed on the schematic |
+| Largest fall of VREF once past half its target after a dip from 1.8 V to 0.3 V and back, over the mismatch set | at most 1 | 0.23527 | % | ff_hot sample 18 | 0.093969 | 0.23527 | met on the schematic |
+| Highest VREF above its target after a dip to 1.2 V and back, over the mismatch set | at most 1 | 31.672 | % | ff_hot sample 22 | 21.962 | 31.672 | missed on the schematic |
+| Largest fall of VREF once past half its target after a dip to 1.2 V and back, over the mismatch set | at most 1 | 1.0352 | % | ff_hot sample 18 | 0.12841 | 1.0352 | missed on the schematic |
+| Settling to 1% after a dip to 1.2 V and back, register in the loop | at most 2 | 0.035183 | ms | ss_cold | 0.027641 | 0.035183 | met on the schematic |
+| Highest VBG while the start-up fires after a 10 us ramp | at most 1.3 | 1.0371 | V | ss_cold | 0.95764 | 1.0371 | met on the schematic |
+| Lowest VBG after the start-up's first release after a 10 us ramp | at least 0.6 | 0.82675 | V | ff_hot | 0.82675 | 1.0665 | met on the schematic |
+| Highest VBG while the start-up fires after a 1 ms ramp | at most 1.3 | 1.0519 | V | ss_cold | 0.87838 | 1.0519 | met on the schematic |
+| Lowest VBG after the start-up's first release after a 1 ms ramp | at least 0.6 | 0.82819 | V | ff_hot | 0.82819 | 1.0733 | met on the schematic |
+| Highest VBG while the start-up fires after a 1 ms ramp with offset | at most 1.3 | 1.0583 | V | ss_cold | 0.87839 | 1.0583 | met on the schematic |
+| Lowest VBG after the start-up's first release after a 1 ms ramp with offset | at least 0.6 | 0.82358 | V | ff_hot | 0.82358 | 1.0686 | met on the schematic |
+| Highest VBG while the start-up fires after each rise of EN | at most 1.3 | 1.0581 | V | ss_cold | 0.87655 | 1.0581 | met on the schematic |
+| Lowest VBG after the start-up's first release after each rise of EN | at least 0.6 | 0.81358 | V | ff_hot | 0.81358 | 1.0763 | met on the schematic |
+| Releases of the start-up after a 10 us ramp at slow process, 1.95 V, 70 C, high resistors | at most 1 | 1 |  | ss_cold temp=70 vdd=1.95 | 1 | 1 | met on the schematic |
+| Highest VBG while the start-up fires after a 10 us ramp at slow process, 1.95 V, 70 C, high resistors | at most 1.3 | 0.97952 | V | ss_cold temp=70 vdd=1.95 | 0.97952 | 0.97952 | met on the schematic |
+| Lowest VBG after the first release after a 10 us ramp at slow process, 1.95 V, 70 C, high resistors | at least 0.6 | 0.86889 | V | ss_cold temp=70 vdd=1.95 | 0.86889 | 0.86889 | met on the schematic |
+| Releases of the start-up after a 10 us ramp at slow process, 1.95 V, 70 C, high resistors | at most 1 | 1 |  | ss_cold temp=70 vdd=1.95 | 1 | 1 | met on the schematic |
+| Highest VBG while the start-up fires after a 10 us ramp at slow process, 1.95 V, 70 C, high resistors | at most 1.3 | 0.99601 | V | ss_cold temp=70 vdd=1.95 | 0.99601 | 0.99601 | met on the schematic |
+| Lowest VBG after the first release after a 10 us ramp at slow process, 1.95 V, 70 C, high resistors | at least 0.6 | 0.88304 | V | ss_cold temp=70 vdd=1.95 | 0.88304 | 0.88304 | met on the schematic |
+| Settling to 1% after each rise of EN at full supply, worst of two | at most 0.2 | 0.33476 | ms | ss_cold | 0.20263 | 0.33476 | missed on the schematic |
+| Settling to 1% after a 10 us supply ramp, mid code | at most 0.2 | 0.36327 | ms | ss_cold | 0.22832 | 0.36327 | missed on the schematic |
+| Least drop across R2a in DC at 1.6, 1.8 and 1.95 V, each solved from the dead-reference state | at least 0.45 | 0.56483 | V | ss_cold | 0.56483 | 0.70654 | met on the schematic |
+| Highest start-up sense node in DC at 1.6, 1.8 and 1.95 V, each solved from the dead-reference state | at most 0.1 | 0.0049405 | V | ff_hot | 0.0029533 | 0.0049405 | met on the schematic |
+| VREF in DC at 1.6, 1.8 and 1.95 V, each solved from the dead-reference state, mid code | at least 0.556 | 0.59716 | V | ff_hot | 0.59716 | 0.60027 | met on the schematic |
+| VREF in DC at 1.6, 1.8 and 1.95 V, each solved from the dead-reference state, mid code | at most 0.644 | 0.60038 | V | ss_cold | 0.59728 | 0.60038 | met on the schematic |
+| Kill current into the sense node over the injection copy, VBG at 1.2 V, least of 1.6 and 1.95 V | at least 3 | 4.7963 |  | tt sample 4 | 4.7963 | 7.5716 | met on the schematic |
+| Time from a VBG step of 0 to 1.2 V to the sense node below 0.1 V | at most 10 | 2.2765 | us | ss_cold | 0.47313 | 2.2765 | met on the schematic |
 <!-- results end -->
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons. The noise and PSRR rows are stretch goals and gate nothing.
 
 ## Power-up
 
-bg_por gives the start-up two copies of its PTAT reference current. A limit flag in bg_por opens both copies together while its reference's start flag is up or its mirror line asks for more than about three times the working current, so neither copy carries more than 3.0 to 3.6 times its working value in a fast ramp and the kill keeps its ratio. From the zero state the start-up mirrors the first copy into pbias, so the output mirror pushes two to three times the core's branch current into VBG at both supply limits, over every corner and the mismatch set (startup_ratio_low and startup_ratio_high). A kill on VBG, biased by the second copy through a mirror of narrow diodes against wide outputs, sinks at least three times the injection copy in every sample (kill_ratio), answers a VBG step within a few microseconds (kill_response) and holds VBG between 0.7 and 1.0 V over the mismatch set (startup_release_low and startup_release_high). While the start-up is armed it also lifts o1 by one sense unit's current, until the kill holds VBG. A replica of the second stage M6, with its gate on o1, then takes the copy away from the start-up's sense diode, so the injection fades as M6 takes the current over and the pbias diode current never steps. The start-up fires at most once per power-up and wake at the three corners and at slow process, 1.95 V and 70 C (the startup_releases rows), VBG stays below 1.3 V while it fires and above 0.6 V after it lets go (the vbg_firing and vbg_after_release rows), and it draws under 10 nA once the core is up (startup_idle, read from a replica of the start-up with its own supply). In a dip to 0.3 V the start-up does not fire, because o1 keeps its charge and the loop brings VBG back above the release before the copies reopen. The compensation capacitor sits from o1 to ground, so pbias follows VDD during a supply ramp and the output mirror stays off until the start-up fires (design note "Start-up injection and its hand-over to the loop").
+bg_por gives the start-up two copies of its PTAT reference current. A limit flag in bg_por opens both copies together while its reference's start flag is up or its mirror line asks for more than about three times the working current, so neither copy carries more than 3.0 to 3.6 times its working value in a fast ramp and the kill keeps its ratio. From the zero state the start-up mirrors the first copy into pbias, so the output mirror pushes two to three times the core's branch current into VBG at both supply limits, at every corner and over the mismatch set at tt (startup_ratio_low and startup_ratio_high). A kill on VBG, biased by the second copy through a mirror of narrow diodes against wide outputs, sinks at least three times the injection copy in every sample of the mismatch set at tt (kill_ratio), answers a VBG step within a few microseconds (kill_response) and holds VBG between 0.7 and 1.0 V at every corner and over the mismatch set at tt (startup_release_low and startup_release_high). While the start-up is armed it also lifts o1 by one sense unit's current, until the kill holds VBG. A replica of the second stage M6, with its gate on o1, then takes the copy away from the start-up's sense diode, so the injection fades as M6 takes the current over and the pbias diode current never steps. The start-up fires at most once per power-up and wake at the three corners and at slow process, 1.95 V and 70 C (the startup_releases rows), VBG stays below 1.3 V while it fires and above 0.6 V after it lets go (the vbg_firing and vbg_after_release rows), and it draws under 10 nA once the core is up (startup_idle, read from a replica of the start-up with its own supply). In a dip to 0.3 V the start-up does not fire, because o1 keeps its charge and the loop brings VBG back above the release before the copies reopen. The compensation capacitor sits from o1 to ground, so pbias follows VDD during a supply ramp and the output mirror stays off until the start-up fires (design note "Start-up injection and its hand-over to the loop").
 
 Every power-up, dip, line-step and enable testbench prints how far VREF rises above its target and how far it falls once past half of it, where the target follows the code that the register holds at each moment, and rows of the project's own hold both at 1%. Three cases still miss them and stand in signoff/pending: VREF overshoots after a deep dip because o1 keeps its working charge through it, the loop winds up in a dip to 1.2 V, and a 10 us supply step inside the range moves VREF by about 6% because pbias lags the supply by a few millivolts and the output mirror multiplies the error (design notes "Loop windup in a supply dip, and VREF on a supply step" and "Supply reset after a deep dip").
 
