@@ -63,11 +63,19 @@ xlc vdd limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 * start-up and dead-reference flag
 * st is high while the reference is dead. It pulls pb down, which turns on every
 * PMOS mirror and so holds y high, and it also clamps x and por_n low.
-* Only off-state leakage holds st high in DC, so the cap to vdd keeps it high on fast ramps.
-xsu st vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* xsu lifts st while live is low. It is long so that st rises no further than the
+* cap to vdd takes it on a ramp, because a harder kick overdrives the PTAT copies.
+xsu st live vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsd st nb vss vsub sky130_fd_pr__nfet_01v8 w=1.26 l=12 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xsi pb st vss vsub sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsc vdd st vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* live flag, one pb unit against half an nb unit
+* Running, both sides carry the reference current and the pb unit holds live high.
+* After a slow dip nb keeps charge while pb rides up with vdd on its gates, so only
+* the nb side conducts. It holds live low, and the dead reference drives st high.
+xlu live pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xld live nb vss vsub sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * supply detector, x one PMOS drop below vdd
 * half-size diode on half the reference current matches the reference's VSG
