@@ -333,6 +333,11 @@ The landing was read as a circuit, from its netlists, its figures at the corners
      - low
      - Overshoot rows against the target of the code loaded at each moment, at most 1% above it.
      - vref_over_shallow_dip and the other overshoot rows: missed for the shallow dip and the deep dip, in signoff/pending (signoff run of commit 5081a20).
+   * - 36
+     - After a dip with 1 or 10 ms edges bg_por's start flag stays low and POR_N rises at 0.67 to 1.23 V.
+     - high
+     - A live flag gates the start flag's pull-up.
+     - por_dip rows, 1.0 V or more: met.
 
 Open question of the plan
 -------------------------

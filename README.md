@@ -1,6 +1,6 @@
 # ilmtrimbandgap
 
-A trimmed sub-microamp bandgap reference for SKY130 with 1.8 V MOS. It gives VREF = 0.600 V within 1% from 0 to 70 C after one trim at 27 C, runs from a storage capacitor held at 1.6 to 1.95 V, and draws 465 nA at typical, power-on reset and start-up included (powerup_fast in the CI run below, on the extracted core). It feeds the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip, and ships as a hard macro with its production trim procedure, a Python error model, and a small trim register with a power-on reset and an OTP read path that reload the trimmed code after every supply dip. An enable pin turns everything but the power-on reset off. The user guide is doc/datasheet.md.
+A trimmed sub-microamp bandgap reference for SKY130 with 1.8 V MOS. It gives VREF = 0.600 V within 1% from 0 to 70 C after one trim at 27 C, runs from a storage capacitor held at 1.6 to 1.95 V, and draws 468 nA at typical, power-on reset and start-up included (powerup_fast in the sign-off run below, on the extracted core). It feeds the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip, and ships as a hard macro with its production trim procedure, a Python error model, and a small trim register with a power-on reset and an OTP read path that reload the trimmed code after every supply dip. An enable pin turns everything but the power-on reset off. The user guide is doc/datasheet.md.
 
 The core is a resistor-loaded Kuijk bandgap with an 8:1 pnp_05v5 array and res_high_po resistors at about 93 nA a branch at typical (VT ln 8 over the 585 kOhm of R1, a hand figure from the kit's resistor model). A two-stage op-amp whose every device runs in weak inversion forces the two core nodes equal; its loop is compensated by 5 pF from the first stage's output o1 to ground, so that pbias follows VDD in a ramp and in ripple. A 12.5 MOhm ladder divides VBG down to 64 taps near 0.6 V, a 6-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. The op-amp tail, the buffer tail and the start-up all act on one gate line, pbias, so every current follows the core's and one start-up frees them all from the zero-current state. The start-up injects a copy of the power-on reset's PTAT current and hands it over to the op-amp's second stage as that stage comes up.
 
@@ -60,22 +60,22 @@ The code must be loaded within 122 us of request rising. The read path loads a g
 ## Results
 
 <!-- results begin: written by python3 -m bandgap.results, do not edit by hand -->
-Figures from the sign-off run `signoff run signoff/ilmtrimbandgap.toml` of commit 5081a20 (8 cores, 2026-12-25; verdict FAIL there only because signoff/pending was written afterwards from its misses), with verdict FAIL. Every bench simulates the drawn core (bg_pnp_array, bg_res and bg_inpair) as extracted from its layout with its capacitance, and the rest of the macro (the op-amp's stage bg_opstage, ladder, buffer, start-up and power-on reset) from its transistor-level schematic. The status column says 'on the schematic' wherever part of the macro is still schematic.
+Figures from the sign-off run `signoff run signoff/ilmtrimbandgap.toml` of commit 7e2a3ba (8 cores, 2026-12-26; verdict FAIL there only because the four rows of the power-on reset after slow dips, met in that run, were still in signoff/pending), with verdict FAIL. Every bench simulates the drawn core (bg_pnp_array, bg_res and bg_inpair) as extracted from its layout with its capacitance, and the rest of the macro (the op-amp's stage bg_opstage, ladder, buffer, start-up and power-on reset) from its transistor-level schematic. The status column says 'on the schematic' wherever part of the macro is still schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Starts and regulates at mid code after a 10 us supply ramp, typical | at least 0.57, at most 0.63 | 0.59925 | V | tt | 0.59925 | 0.59925 | met on the schematic |
 | Starts and regulates at mid code, inside the trim range, every corner | at least 0.556, at most 0.644 | 0.59728 | V | ff_hot | 0.59728 | 0.60027 | met on the schematic |
-| Supply current at typical, 1.8 V, 27 C, with the extracted core | at most 700 | 465.75 | nA | tt | 465.75 | 465.75 | met on the schematic |
+| Supply current at typical, 1.8 V, 27 C, with the extracted core | at most 700 | 467.67 | nA | tt | 467.67 | 467.67 | met on the schematic |
 | Untrimmed output at mid code over the mismatch set, typical | at least 0.57, at most 0.63 | 0.5806 | V | tt sample 18 | 0.5806 | 0.60902 | met on the schematic |
 | Error after the 27 C trim, over 0 to 70 C and 1.6 to 1.95 V, every corner and the mismatch set | at most 6 | 2.1514 | mV | ss_cold sample 2 | 0.315 | 2.1514 | met on the schematic |
 | Smallest trim step over all 63 code steps | at least 1.4 | 1.586 | mV | ff_hot | 1.586 | 1.5936 | met on the schematic |
 | Largest trim step over all 63 code steps | at most 1.8 | 1.6001 | mV | ss_cold | 1.5918 | 1.6001 | met on the schematic |
 | Trim range below mid code (code 32 to code 0) | at least 44 | 50.773 | mV | ff_hot | 50.773 | 51.021 | met on the schematic |
 | Trim range above mid code (code 32 to code 63) | at least 44 | 49.222 | mV | ff_hot | 49.222 | 49.462 | met on the schematic |
-| Output change over a 1.6 to 1.95 V supply sweep | at most 2 | 0.11625 | mV | ss_cold | 0.10907 | 0.11625 | met on the schematic |
-| Settling to 1% after a 10 us supply ramp, from the ramp's start | at most 2 | 0.36327 | ms | ss_cold | 0.22832 | 0.36327 | met on the schematic |
-| Settling to 1% after a 1 ms supply ramp, from the ramp's start | at most 2 | 1.0066 | ms | ss_cold | 0.69642 | 1.0066 | met on the schematic |
+| Output change over a 1.6 to 1.95 V supply sweep | at most 2 | 0.11625 | mV | ss_cold | 0.10906 | 0.11625 | met on the schematic |
+| Settling to 1% after a 10 us supply ramp, from the ramp's start | at most 2 | 0.36063 | ms | ss_cold | 0.22789 | 0.36063 | met on the schematic |
+| Settling to 1% after a 1 ms supply ramp, from the ramp's start | at most 2 | 1.0055 | ms | ss_cold | 0.69641 | 1.0055 | met on the schematic |
 | Settling to 1% after a dip from 1.8 V to 0.3 V and back, from the start of the recovery | at most 2 | 0.20808 | ms | ss_cold | 0.20141 | 0.20808 | met on the schematic |
 | Phase margin of the core loop | at least 45 | 60.23 | deg | ff_hot | 60.23 | 61.76 | met on the schematic |
 | Phase margin of the buffer loop, with the LDO input pair and 5 pF | at least 45 | 85.45 | deg | ff_hot | 85.45 | 86.85 | met on the schematic |
@@ -89,76 +89,80 @@ Figures from the sign-off run `signoff run signoff/ilmtrimbandgap.toml` of commi
 | Routing and DRC violations of the routed trim register | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Start-up current once the core is up, every corner | at most 10 | 8.1993 | nA | ff_hot | 4.9563 | 8.1993 | met on the schematic |
 | Lowest gm/ID over every op-amp device in the running macro | at least 20 | 21.362 | 1/V | ff_hot | 21.362 | 22.61 | met on the schematic |
-| Lowest VBG at which the start-up lets go, 1.6 and 1.95 V | at least 0.7 | 0.855 | V | tt sample 2 | 0.855 | 0.875 | met on the schematic |
-| Highest VBG at which the start-up lets go, 1.6 and 1.95 V | at most 1 | 0.88 | V | tt sample 4 | 0.86 | 0.88 | met on the schematic |
-| Current the start-up pushes into VBG from the zero state over the branch current, least of 1.6 and 1.95 V | at least 2 | 2.1819 |  | tt sample 6 | 2.1819 | 2.4744 | met on the schematic |
-| Current the start-up pushes into VBG from the zero state over the branch current, greatest of 1.6 and 1.95 V | at most 3 | 2.7358 |  | tt sample 20 | 2.4148 | 2.7358 | met on the schematic |
+| Lowest VBG at which the start-up lets go, 1.6 and 1.95 V | at least 0.7 | 0.85 | V | tt sample 18 | 0.85 | 0.875 | met on the schematic |
+| Highest VBG at which the start-up lets go, 1.6 and 1.95 V | at most 1 | 0.88 | V | tt sample 2 | 0.855 | 0.88 | met on the schematic |
+| Current the start-up pushes into VBG from the zero state over the branch current, least of 1.6 and 1.95 V | at least 2 | 2.2188 |  | tt sample 13 | 2.2188 | 2.5296 | met on the schematic |
+| Current the start-up pushes into VBG from the zero state over the branch current, greatest of 1.6 and 1.95 V | at most 3 | 2.7971 |  | tt sample 19 | 2.4581 | 2.7971 | met on the schematic |
 | Smallest VA - VB of the open core while the start-up lets go, VBG 0.7 to 1.0 V | at least 10 | 17.044 | mV | ff_hot | 17.044 | 17.34 | met |
-| Settling after a 1 ms ramp with 3 mV of op-amp offset against the start | at most 2 | 1.0163 | ms | ss_cold | 0.65205 | 1.0163 | met on the schematic |
-| Highest VREF during and after a 10 us supply ramp | at most 0.63 | 0.60027 | V | ss_cold | 0.59866 | 0.60027 | met on the schematic |
-| Highest VREF during and after a 1 ms supply ramp | at most 0.63 | 0.60825 | V | ff_hot | 0.60027 | 0.60825 | met on the schematic |
-| Highest VREF over a dip from 1.8 V to 0.3 V and back | at most 0.63 | 0.61704 | V | ff_hot | 0.60463 | 0.61704 | met on the schematic |
-| Highest VREF during a 1 ms ramp with 3 mV of op-amp offset against the start | at most 0.63 | 0.58294 | V | ff_hot | 0.58093 | 0.58294 | met on the schematic |
-| Settling to 1% after a 10 us supply ramp, bg_por and trim_reg in the loop, code 13 reloaded | at most 2 | 0.36406 | ms | ss_cold | 0.22899 | 0.36406 | met on the schematic |
+| Settling after a 1 ms ramp with 3 mV of op-amp offset against the start | at most 2 | 1.015 | ms | ss_cold | 0.65213 | 1.015 | met on the schematic |
+| Highest VREF during and after a 10 us supply ramp | at most 0.63 | 0.60027 | V | ss_cold | 0.59867 | 0.60027 | met on the schematic |
+| Highest VREF during and after a 1 ms supply ramp | at most 0.63 | 0.60823 | V | ff_hot | 0.60027 | 0.60823 | met on the schematic |
+| Highest VREF over a dip from 1.8 V to 0.3 V and back | at most 0.63 | 0.61703 | V | ff_hot | 0.60454 | 0.61703 | met on the schematic |
+| Highest VREF during a 1 ms ramp with 3 mV of op-amp offset against the start | at most 0.63 | 0.58293 | V | ff_hot | 0.58093 | 0.58293 | met on the schematic |
+| Settling to 1% after a 10 us supply ramp, bg_por and trim_reg in the loop, code 13 reloaded | at most 2 | 0.36115 | ms | ss_cold | 0.22873 | 0.36115 | met on the schematic |
 | Settling to 1% after a 1 ms supply ramp, bg_por and trim_reg in the loop, code 13 reloaded | at most 2 | 1.0555 | ms | ss_cold | 0.77633 | 1.0555 | met on the schematic |
-| Highest VREF during and after a 10 us supply ramp, register in the loop | at most 0.63 | 0.56997 | V | ss_cold | 0.56825 | 0.56997 | met on the schematic |
-| Highest VREF during and after a 1 ms supply ramp, register in the loop | at most 0.63 | 0.60825 | V | ff_hot | 0.59996 | 0.60825 | met on the schematic |
-| Supply at which the power-on reset asserts on a falling VDD, above flip-flop retention (0.5 V) | at least 0.5 | 1.0455 | V | ff_hot | 1.0455 | 1.2802 | met on the schematic |
-| Supply at which the power-on reset releases on a rising VDD, below the lowest supply | at most 1.6 | 1.4031 | V | ss_cold | 1.1797 | 1.4031 | met on the schematic |
-| Supply at which the power-on reset releases, above the flip-flops' working voltage (1.0 V) | at least 1 | 1.1797 | V | ff_hot | 1.1797 | 1.4031 | met on the schematic |
+| Highest VREF during and after a 10 us supply ramp, register in the loop | at most 0.63 | 0.56997 | V | ss_cold | 0.56826 | 0.56997 | met on the schematic |
+| Highest VREF during and after a 1 ms supply ramp, register in the loop | at most 0.63 | 0.60808 | V | ff_hot | 0.59998 | 0.60808 | met on the schematic |
+| Supply at which the power-on reset asserts on a falling VDD, above flip-flop retention (0.5 V) | at least 0.5 | 1.0457 | V | ff_hot | 1.0457 | 1.2802 | met on the schematic |
+| Supply at which the power-on reset releases on a rising VDD, below the lowest supply | at most 1.6 | 1.4032 | V | ss_cold | 1.1792 | 1.4032 | met on the schematic |
+| Supply at which the power-on reset releases, above the flip-flops' working voltage (1.0 V) | at least 1 | 1.1792 | V | ff_hot | 1.1792 | 1.4032 | met on the schematic |
+| Supply at which the power-on reset releases after a dip from 1.8 V to 0.3 V with 1 ms edges, above the flip-flops' working voltage (1.0 V) | at least 1 | 1.1833 | V | ff_hot | 1.1833 | 1.4192 | met on the schematic |
+| Supply at which the power-on reset releases after a dip from 1.8 V to 0.3 V with 10 ms edges, above the flip-flops' working voltage (1.0 V) | at least 1 | 1.1622 | V | ff_hot | 1.1622 | 1.3867 | met on the schematic |
+| Supply at which the power-on reset releases after a dip with 1 ms edges, over the mismatch set | at least 1 | 1.1782 | V | ff_hot sample 30 | 1.1782 | 1.1895 | met on the schematic |
+| Supply at which the power-on reset releases after a dip with 10 ms edges, over the mismatch set | at least 1 | 1.1564 | V | ff_hot sample 20 | 1.1564 | 1.1692 | met on the schematic |
 | VREF moved by the largest DC load of the production measuring path, 0.1 nA, at the trim point | at most 0.3 | 0.1795 | mV | ss_cold sample 16 | 0.1325 | 0.1795 | met on the schematic |
-| Supply current with EN low, from the settled transient, typical | at most 20 | 12.967 | nA | tt | 12.967 | 12.967 | met on the schematic |
-| Settling to 1% after each rise of EN at full supply, from the rise, worst of two | at most 2 | 0.33476 | ms | ss_cold | 0.20263 | 0.33476 | met on the schematic |
-| Highest VREF while EN is toggled at full supply | at most 0.63 | 0.6003 | V | ss_cold | 0.59864 | 0.6003 | met on the schematic |
+| Supply current with EN low, from the settled transient, typical | at most 20 | 14.889 | nA | tt | 14.889 | 14.889 | met on the schematic |
+| Settling to 1% after each rise of EN at full supply, from the rise, worst of two | at most 2 | 0.33494 | ms | ss_cold | 0.20208 | 0.33494 | met on the schematic |
+| Highest VREF while EN is toggled at full supply | at most 0.63 | 0.6003 | V | ss_cold | 0.59867 | 0.6003 | met on the schematic |
 | Releases of the start-up after a 10 us supply ramp | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Releases of the start-up after a 1 ms supply ramp | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Releases of the start-up after a dip from 1.8 V to 0.3 V and back | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Releases of the start-up after a 1 ms ramp with 3 mV of op-amp offset against the start | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Releases of the start-up after each rise of EN, worst of two | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Highest VREF above its target after a 10 us supply ramp, in percent of the target | at most 1 | 0.2317 | % | ff_hot | 7.4966e-08 | 0.2317 | met on the schematic |
-| Largest fall of VREF once past half its target after a 10 us supply ramp, in percent of the target | at most 1 | 0.077288 | % | ff_hot | 0.026323 | 0.077288 | met on the schematic |
-| Highest VREF above its target after a 1 ms supply ramp, in percent of the target | at most 1 | 1.8381 | % | ff_hot | 6.6637e-09 | 1.8381 | missed on the schematic |
-| Largest fall of VREF once past half its target after a 1 ms supply ramp, in percent of the target | at most 1 | 1.2925 | % | ss_cold | 0.054061 | 1.2925 | missed on the schematic |
-| Highest VREF above its target after a 1 ms ramp with 3 mV of op-amp offset against the start, in percent of the target | at most 1 | 0.87236 | % | ff_hot | 1.1533e-07 | 0.87236 | met on the schematic |
-| Largest fall of VREF once past half its target after a 1 ms ramp with 3 mV of op-amp offset against the start, in percent of the target | at most 1 | 1.3379 | % | ss_cold | 0.052313 | 1.3379 | missed on the schematic |
-| Highest VREF above its target after a 10 us ramp, register in the loop, in percent of the target | at most 1 | 0.19848 | % | ff_hot | 5.9652e-08 | 0.19848 | met on the schematic |
-| Largest fall of VREF once past half its target after a 10 us ramp, register in the loop, in percent of the target | at most 1 | 0.15925 | % | ss_cold | 0.040954 | 0.15925 | met on the schematic |
-| Highest VREF above its target after a 1 ms ramp, register in the loop, in percent of the target | at most 1 | 1.8915 | % | ff_hot | 0.028183 | 1.8915 | missed on the schematic |
-| Largest fall of VREF once past half its target after a 1 ms ramp, register in the loop, in percent of the target | at most 1 | 1.3777 | % | ss_cold | 0.05143 | 1.3777 | missed on the schematic |
-| Highest VREF above its target after a dip from 1.8 V to 0.3 V and back, in percent of the target | at most 1 | 3.4572 | % | ff_hot | 0.74154 | 3.4572 | missed on the schematic |
-| Largest fall of VREF once past half its target after a dip from 1.8 V to 0.3 V and back, in percent of the target | at most 1 | 0.23717 | % | tt | 0.13125 | 0.23717 | met on the schematic |
-| Highest VREF above its target after a dip from the corner's supply to 1.2 V and back, in percent of the target | at most 1 | 27.676 | % | ff_hot | 1.0539 | 27.676 | missed on the schematic |
-| Largest fall of VREF once past half its target after a dip from the corner's supply to 1.2 V and back, in percent of the target | at most 1 | 0.5459 | % | tt | 0.13282 | 0.5459 | met on the schematic |
-| Highest VREF above its target after a supply step from 1.6 V to 1.95 V and back, in percent of the target | at most 1 | 5.5984 | % | ff_hot | 5.1707 | 5.5984 | missed on the schematic |
-| Largest fall of VREF once past half its target after a supply step from 1.6 V to 1.95 V and back, in percent of the target | at most 1 | 5.4003 | % | ff_hot | 4.7787 | 5.4003 | missed on the schematic |
-| Highest VREF above its target after each rise of EN at full supply, in percent of the target | at most 1 | 0.22908 | % | ff_hot | 5.6153e-05 | 0.22908 | met on the schematic |
-| Largest fall of VREF once past half its target after each rise of EN at full supply, in percent of the target | at most 1 | 0.077554 | % | ff_hot | 3.4485e-07 | 0.077554 | met on the schematic |
-| Highest VREF above its target after a dip from 1.8 V to 0.3 V and back, over the mismatch set | at most 1 | 3.6307 | % | ff_hot sample 25 | 3.1748 | 3.6307 | missed on the schematic |
-| Largest fall of VREF once past half its target after a dip from 1.8 V to 0.3 V and back, over the mismatch set | at most 1 | 0.23527 | % | ff_hot sample 18 | 0.093969 | 0.23527 | met on the schematic |
-| Highest VREF above its target after a dip to 1.2 V and back, over the mismatch set | at most 1 | 31.672 | % | ff_hot sample 22 | 21.962 | 31.672 | missed on the schematic |
-| Largest fall of VREF once past half its target after a dip to 1.2 V and back, over the mismatch set | at most 1 | 1.0352 | % | ff_hot sample 18 | 0.12841 | 1.0352 | missed on the schematic |
-| Settling to 1% after a dip to 1.2 V and back, register in the loop | at most 2 | 0.035183 | ms | ss_cold | 0.027641 | 0.035183 | met on the schematic |
-| Highest VBG while the start-up fires after a 10 us ramp | at most 1.3 | 1.0371 | V | ss_cold | 0.95764 | 1.0371 | met on the schematic |
-| Lowest VBG after the start-up's first release after a 10 us ramp | at least 0.6 | 0.82675 | V | ff_hot | 0.82675 | 1.0665 | met on the schematic |
-| Highest VBG while the start-up fires after a 1 ms ramp | at most 1.3 | 1.0519 | V | ss_cold | 0.87838 | 1.0519 | met on the schematic |
-| Lowest VBG after the start-up's first release after a 1 ms ramp | at least 0.6 | 0.82819 | V | ff_hot | 0.82819 | 1.0733 | met on the schematic |
-| Highest VBG while the start-up fires after a 1 ms ramp with offset | at most 1.3 | 1.0583 | V | ss_cold | 0.87839 | 1.0583 | met on the schematic |
-| Lowest VBG after the start-up's first release after a 1 ms ramp with offset | at least 0.6 | 0.82358 | V | ff_hot | 0.82358 | 1.0686 | met on the schematic |
-| Highest VBG while the start-up fires after each rise of EN | at most 1.3 | 1.0581 | V | ss_cold | 0.87655 | 1.0581 | met on the schematic |
-| Lowest VBG after the start-up's first release after each rise of EN | at least 0.6 | 0.81358 | V | ff_hot | 0.81358 | 1.0763 | met on the schematic |
+| Highest VREF above its target after a 10 us supply ramp, in percent of the target | at most 1 | 0.2334 | % | ff_hot | 0 | 0.2334 | met on the schematic |
+| Largest fall of VREF once past half its target after a 10 us supply ramp, in percent of the target | at most 1 | 0.077376 | % | ff_hot | 0.055918 | 0.077376 | met on the schematic |
+| Highest VREF above its target after a 1 ms supply ramp, in percent of the target | at most 1 | 1.8336 | % | ff_hot | 1.1661e-08 | 1.8336 | missed on the schematic |
+| Largest fall of VREF once past half its target after a 1 ms supply ramp, in percent of the target | at most 1 | 1.2476 | % | ss_cold | 0.054044 | 1.2476 | missed on the schematic |
+| Highest VREF above its target after a 1 ms ramp with 3 mV of op-amp offset against the start, in percent of the target | at most 1 | 0.87073 | % | ff_hot | 2.3067e-07 | 0.87073 | met on the schematic |
+| Largest fall of VREF once past half its target after a 1 ms ramp with 3 mV of op-amp offset against the start, in percent of the target | at most 1 | 1.3321 | % | ss_cold | 0.052568 | 1.3321 | missed on the schematic |
+| Highest VREF above its target after a 10 us ramp, register in the loop, in percent of the target | at most 1 | 0.20051 | % | ff_hot | 1.8773e-07 | 0.20051 | met on the schematic |
+| Largest fall of VREF once past half its target after a 10 us ramp, register in the loop, in percent of the target | at most 1 | 0.24745 | % | ss_cold | 0.041891 | 0.24745 | met on the schematic |
+| Highest VREF above its target after a 1 ms ramp, register in the loop, in percent of the target | at most 1 | 1.8625 | % | ff_hot | 0.028199 | 1.8625 | missed on the schematic |
+| Largest fall of VREF once past half its target after a 1 ms ramp, register in the loop, in percent of the target | at most 1 | 1.3083 | % | ss_cold | 0.051413 | 1.3083 | missed on the schematic |
+| Highest VREF above its target after a dip from 1.8 V to 0.3 V and back, in percent of the target | at most 1 | 3.4552 | % | ff_hot | 0.72518 | 3.4552 | missed on the schematic |
+| Largest fall of VREF once past half its target after a dip from 1.8 V to 0.3 V and back, in percent of the target | at most 1 | 0.23693 | % | tt | 0.056534 | 0.23693 | met on the schematic |
+| Highest VREF above its target after a dip from the corner's supply to 1.2 V and back, in percent of the target | at most 1 | 27.676 | % | ff_hot | 1.0541 | 27.676 | missed on the schematic |
+| Largest fall of VREF once past half its target after a dip from the corner's supply to 1.2 V and back, in percent of the target | at most 1 | 0.54454 | % | tt | 0.13281 | 0.54454 | met on the schematic |
+| Highest VREF above its target after a supply step from 1.6 V to 1.95 V and back, in percent of the target | at most 1 | 5.5839 | % | ff_hot | 5.1856 | 5.5839 | missed on the schematic |
+| Largest fall of VREF once past half its target after a supply step from 1.6 V to 1.95 V and back, in percent of the target | at most 1 | 5.4125 | % | ff_hot | 4.7649 | 5.4125 | missed on the schematic |
+| Highest VREF above its target after each rise of EN at full supply, in percent of the target | at most 1 | 0.2335 | % | ff_hot | 5.6155e-05 | 0.2335 | met on the schematic |
+| Largest fall of VREF once past half its target after each rise of EN at full supply, in percent of the target | at most 1 | 0.077774 | % | ff_hot | 4.7146e-07 | 0.077774 | met on the schematic |
+| Highest VREF above its target after a dip from 1.8 V to 0.3 V and back, over the mismatch set | at most 1 | 3.6329 | % | ff_hot sample 25 | 3.1883 | 3.6329 | missed on the schematic |
+| Largest fall of VREF once past half its target after a dip from 1.8 V to 0.3 V and back, over the mismatch set | at most 1 | 0.12801 | % | ff_hot sample 8 | 0.027696 | 0.12801 | met on the schematic |
+| Highest VREF above its target after a dip to 1.2 V and back, over the mismatch set | at most 1 | 31.672 | % | ff_hot sample 22 | 21.957 | 31.672 | missed on the schematic |
+| Largest fall of VREF once past half its target after a dip to 1.2 V and back, over the mismatch set | at most 1 | 1.0137 | % | ff_hot sample 18 | 0.091435 | 1.0137 | missed on the schematic |
+| Settling to 1% after a dip to 1.2 V and back, register in the loop | at most 2 | 0.035187 | ms | ss_cold | 0.02764 | 0.035187 | met on the schematic |
+| Highest VBG while the start-up fires after a 10 us ramp | at most 1.3 | 1.0513 | V | ss_cold | 0.9777 | 1.0513 | met on the schematic |
+| Lowest VBG after the start-up's first release after a 10 us ramp | at least 0.6 | 0.81431 | V | ff_hot | 0.81431 | 1.0804 | met on the schematic |
+| Highest VBG while the start-up fires after a 1 ms ramp | at most 1.3 | 1.0673 | V | ss_cold | 0.88853 | 1.0673 | met on the schematic |
+| Lowest VBG after the start-up's first release after a 1 ms ramp | at least 0.6 | 0.81866 | V | ff_hot | 0.81866 | 1.06 | met on the schematic |
+| Highest VBG while the start-up fires after a 1 ms ramp with offset | at most 1.3 | 1.0625 | V | ss_cold | 0.88853 | 1.0625 | met on the schematic |
+| Lowest VBG after the start-up's first release after a 1 ms ramp with offset | at least 0.6 | 0.82646 | V | ff_hot | 0.82646 | 1.0698 | met on the schematic |
+| Highest VBG while the start-up fires after each rise of EN | at most 1.3 | 1.0469 | V | ss_cold | 0.87674 | 1.0469 | met on the schematic |
+| Lowest VBG after the start-up's first release after each rise of EN | at least 0.6 | 0.81339 | V | ff_hot | 0.81339 | 1.0624 | met on the schematic |
 | Releases of the start-up after a 10 us ramp at slow process, 1.95 V, 70 C, high resistors | at most 1 | 1 |  | ss_cold temp=70 vdd=1.95 | 1 | 1 | met on the schematic |
-| Highest VBG while the start-up fires after a 10 us ramp at slow process, 1.95 V, 70 C, high resistors | at most 1.3 | 0.97952 | V | ss_cold temp=70 vdd=1.95 | 0.97952 | 0.97952 | met on the schematic |
-| Lowest VBG after the first release after a 10 us ramp at slow process, 1.95 V, 70 C, high resistors | at least 0.6 | 0.86889 | V | ss_cold temp=70 vdd=1.95 | 0.86889 | 0.86889 | met on the schematic |
+| Highest VBG while the start-up fires after a 10 us ramp at slow process, 1.95 V, 70 C, high resistors | at most 1.3 | 1.0092 | V | ss_cold temp=70 vdd=1.95 | 1.0092 | 1.0092 | met on the schematic |
+| Lowest VBG after the first release after a 10 us ramp at slow process, 1.95 V, 70 C, high resistors | at least 0.6 | 0.8764 | V | ss_cold temp=70 vdd=1.95 | 0.8764 | 0.8764 | met on the schematic |
 | Releases of the start-up after a 10 us ramp at slow process, 1.95 V, 70 C, high resistors | at most 1 | 1 |  | ss_cold temp=70 vdd=1.95 | 1 | 1 | met on the schematic |
-| Highest VBG while the start-up fires after a 10 us ramp at slow process, 1.95 V, 70 C, high resistors | at most 1.3 | 0.99601 | V | ss_cold temp=70 vdd=1.95 | 0.99601 | 0.99601 | met on the schematic |
-| Lowest VBG after the first release after a 10 us ramp at slow process, 1.95 V, 70 C, high resistors | at least 0.6 | 0.88304 | V | ss_cold temp=70 vdd=1.95 | 0.88304 | 0.88304 | met on the schematic |
-| Settling to 1% after each rise of EN at full supply, worst of two | at most 0.2 | 0.33476 | ms | ss_cold | 0.20263 | 0.33476 | missed on the schematic |
-| Settling to 1% after a 10 us supply ramp, mid code | at most 0.2 | 0.36327 | ms | ss_cold | 0.22832 | 0.36327 | missed on the schematic |
+| Highest VBG while the start-up fires after a 10 us ramp at slow process, 1.95 V, 70 C, high resistors | at most 1.3 | 1.014 | V | ss_cold temp=70 vdd=1.95 | 1.014 | 1.014 | met on the schematic |
+| Lowest VBG after the first release after a 10 us ramp at slow process, 1.95 V, 70 C, high resistors | at least 0.6 | 0.86791 | V | ss_cold temp=70 vdd=1.95 | 0.86791 | 0.86791 | met on the schematic |
+| Settling to 1% after each rise of EN at full supply, worst of two | at most 0.2 | 0.33494 | ms | ss_cold | 0.20208 | 0.33494 | missed on the schematic |
+| Settling to 1% after a 10 us supply ramp, mid code | at most 0.2 | 0.36063 | ms | ss_cold | 0.22789 | 0.36063 | missed on the schematic |
 | Least drop across R2a in DC at 1.6, 1.8 and 1.95 V, each solved from the dead-reference state | at least 0.45 | 0.56483 | V | ss_cold | 0.56483 | 0.70654 | met on the schematic |
 | Highest start-up sense node in DC at 1.6, 1.8 and 1.95 V, each solved from the dead-reference state | at most 0.1 | 0.0049405 | V | ff_hot | 0.0029533 | 0.0049405 | met on the schematic |
 | VREF in DC at 1.6, 1.8 and 1.95 V, each solved from the dead-reference state, mid code | at least 0.556 | 0.59716 | V | ff_hot | 0.59716 | 0.60027 | met on the schematic |
 | VREF in DC at 1.6, 1.8 and 1.95 V, each solved from the dead-reference state, mid code | at most 0.644 | 0.60038 | V | ss_cold | 0.59728 | 0.60038 | met on the schematic |
-| Kill current into the sense node over the injection copy, VBG at 1.2 V, least of 1.6 and 1.95 V | at least 3 | 4.7963 |  | tt sample 4 | 4.7963 | 7.5716 | met on the schematic |
+| Kill current into the sense node over the injection copy, VBG at 1.2 V, least of 1.6 and 1.95 V | at least 3 | 4.523 |  | tt sample 13 | 4.523 | 7.7337 | met on the schematic |
 | Time from a VBG step of 0 to 1.2 V to the sense node below 0.1 V | at most 10 | 2.2765 | us | ss_cold | 0.47313 | 2.2765 | met on the schematic |
 <!-- results end -->
 
@@ -170,7 +174,7 @@ bg_por gives the start-up two copies of its PTAT reference current. A limit flag
 
 Every power-up, dip, line-step and enable testbench prints how far VREF rises above its target and how far it falls once past half of it, where the target follows the code that the register holds at each moment, and rows of the project's own hold both at 1%. Three cases still miss them and stand in signoff/pending: VREF overshoots after a deep dip because o1 keeps its working charge through it, the loop winds up in a dip to 1.2 V, and a 10 us supply step inside the range moves VREF by about 6% because pbias lags the supply by a few millivolts and the output mirror multiplies the error (design notes "Loop windup in a supply dip, and VREF on a supply step" and "Supply reset after a deep dip").
 
-bg_por holds POR_N low until VDD passes 1.18 to 1.41 V and asserts it again below 1.05 to 1.28 V (por_trip and por_release in the results table). The register then holds 32, raises request once the reset is released, and takes the trimmed code from the OTP read path. supply_dip, powerup_fast_reg and powerup_slow_reg run this with bg_por in transistors and trim_top's RTL in Icarus through d_cosim, with a behavioural OTP programmed with code 13 that answers at its longest access time. They fail unless the register reads 13 before the dip and at the end and VREF lies within one step of code 13's DC value. The register's supply model scrambles its code below 0.5 V and ignores clock and reset below 1.0 V (design note "Power-on reset that never tripped").
+bg_por holds POR_N low until VDD passes 1.18 to 1.41 V and asserts it again below 1.05 to 1.28 V (por_trip and por_release in the results table). After a dip to 0.3 V with 1 ms or 10 ms edges it releases at 1.16 to 1.42 V, also over the 30 samples at ff_hot (por_dip, with POR_N loaded by the buf_2 input that takes it in trim_top), because a live flag drives its start flag high whenever its reference is dead (design note "Power-on reset that never tripped"). The register then holds 32, raises request once the reset is released, and takes the trimmed code from the OTP read path. supply_dip, powerup_fast_reg and powerup_slow_reg run this with bg_por in transistors and trim_top's RTL in Icarus through d_cosim, with a behavioural OTP programmed with code 13 that answers at its longest access time. They fail unless the register reads 13 before the dip and at the end and VREF lies within one step of code 13's DC value. The register's supply model scrambles its code below 0.5 V and ignores clock and reset below 1.0 V (design note "Power-on reset that never tripped").
 
 ## Production trim
 

@@ -4,7 +4,7 @@
 
 The macro gives a buffered reference of 0.600 V within 1% from 0 to 70 C after a single trim at 27 C. It runs from a storage capacitor held between 1.6 and 1.95 V and draws under half a microampere. It is meant for the LDO error amplifier and the brown-out comparator of an energy-harvesting power-management chip.
 
-The core is a resistor-loaded Kuijk bandgap. A unit PNP and an array of eight (pnp_05v5_W3p40L3p40) carry about 93 nA a branch through res_high_po resistors, and a two-stage op-amp whose devices all run in weak inversion holds the two core nodes equal, so VBG sits near 1.23 V. A 12.5 MOhm ladder divides VBG into 64 taps near 0.6 V, a six-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. A static start-up frees the core from its zero-current state with 2.2 to 2.7 times the branch current, a copy of the power-on reset's PTAT reference, and hands it over to the op-amp as the op-amp's second stage comes up, so it fires once per power-up at the three corners. A power-on reset that senses VDD alone (bg_por) drives POR_N. The enable pin EN turns every branch off except the power-on reset.
+The core is a resistor-loaded Kuijk bandgap. A unit PNP and an array of eight (pnp_05v5_W3p40L3p40) carry about 93 nA a branch through res_high_po resistors, and a two-stage op-amp whose devices all run in weak inversion holds the two core nodes equal, so VBG sits near 1.23 V. A 12.5 MOhm ladder divides VBG into 64 taps near 0.6 V, a six-level NMOS tree picks one from the TRIM code, and a five-transistor OTA buffers the tap onto VREF. A static start-up frees the core from its zero-current state with 2.2 to 2.8 times the branch current, a copy of the power-on reset's PTAT reference, and hands it over to the op-amp as the op-amp's second stage comes up, so it fires once per power-up at the three corners. A power-on reset that senses VDD alone (bg_por) drives POR_N. The enable pin EN turns every branch off except the power-on reset.
 
 The trim code lives in a small register (trim_reg) that is hardened together with its OTP read path (otp_read) as one block (trim_top). After every power-on reset the register holds mid code 32 and raises request, and the read path answers with the code stored in the chip's one-time-programmable memory. The chip's controller can still load a code directly, as the production trim does before the OTP is programmed.
 
@@ -63,7 +63,7 @@ The code must be loaded within 122 us of request rising. The read path loads a g
 ## Electrical characteristics
 
 <!-- characteristics begin: written by python3 -m bandgap.datasheet, do not edit by hand -->
-Figures from the sign-off run `signoff run signoff/ilmtrimbandgap.toml` of commit 5081a20 (8 cores, 2026-12-25). Minimum and maximum are the least and greatest over the corners (and mismatch samples where the conditions say so), typical is the tt value.
+Figures from the sign-off run `signoff run signoff/ilmtrimbandgap.toml` of commit 7e2a3ba (8 cores, 2026-12-26). Minimum and maximum are the least and greatest over the corners (and mismatch samples where the conditions say so), typical is the tt value.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | From |
 |---|---|---|---|---|---|---|
@@ -74,23 +74,24 @@ Figures from the sign-off run `signoff run signoff/ilmtrimbandgap.toml` of commi
 | Trim range below mid code | code 32 to 0 | 50.77 | 50.94 |  | mV | macro, extracted core |
 | Trim range above mid code | code 32 to 63 | 49.22 | 49.38 |  | mV | macro, extracted core |
 | Line regulation | 1.6 to 1.95 V |  | 0.1091 | 0.1162 | mV | macro, extracted core |
-| Supply current | tt, 1.8 V, 27 C |  | 465.7 | 465.7 | nA | macro, extracted core |
-| Settling to 1% after a 10 us supply ramp | mid code |  | 0.284 | 0.3633 | ms | macro, extracted core |
-| Settling to 1% after a 1 ms supply ramp | mid code |  | 0.8133 | 1.007 | ms | macro, extracted core |
-| Settling to 1% after a 10 us supply ramp, register in the loop | code 13 reloaded |  | 0.2843 | 0.3641 | ms | macro, extracted core |
+| Supply current | tt, 1.8 V, 27 C |  | 467.7 | 467.7 | nA | macro, extracted core |
+| Settling to 1% after a 10 us supply ramp | mid code |  | 0.2822 | 0.3606 | ms | macro, extracted core |
+| Settling to 1% after a 1 ms supply ramp | mid code |  | 0.813 | 1.005 | ms | macro, extracted core |
+| Settling to 1% after a 10 us supply ramp, register in the loop | code 13 reloaded |  | 0.283 | 0.3612 | ms | macro, extracted core |
 | Settling to 1% after a 1 ms supply ramp, register in the loop | code 13 reloaded |  | 0.9023 | 1.056 | ms | macro, extracted core |
 | Settling to 1% after a dip to 0.3 V | 1.8 V, 50 us at 0.3 V, code 13 reloaded |  | 0.2045 | 0.2081 | ms | macro, extracted core |
 | Highest VREF during power-up, a dip or a wake | every ramp, dip and enable testbench |  | 0.6081 | 0.617 | V | macro, extracted core |
-| VREF above its target after a supply edge or a wake | 10 us and 1 ms ramps, dips to 0.3 and 1.2 V, 1.6 to 1.95 V step, EN rise; dips also 30 samples at ff_hot |  | 5.443 | 31.67 | % | macro, extracted core |
-| Fall of VREF once past half its target | the same testbenches |  | 5.139 | 5.4 | % | macro, extracted core |
-| Settling to 1% after a dip to 1.2 V | each corner's supply, 50 us at 1.2 V, code 13 reloaded |  | 0.02764 | 0.03518 | ms | macro, extracted core |
-| Highest VBG while the start-up fires | ramps and EN rise, and a 10 us ramp at ss, 1.95 V, 70 C |  | 1.004 | 1.058 | V | macro, extracted core |
-| Lowest VBG after the start-up's first release | the same testbenches | 0.8136 | 0.977 |  | V | macro, extracted core |
-| Supply current, EN low | tt, 1.8 V, 27 C |  | 12.97 | 12.97 | nA | macro, extracted core |
-| Settling to 1% after EN rises | full supply, after 1 ms low and after a 10 us pulse |  | 0.2568 | 0.3348 | ms | macro, extracted core |
-| Start-up injection over the branch current | zero state, 1.6 and 1.95 V, 30 samples each corner | 2.182 | 2.329 | 2.736 |  | macro, extracted core |
+| VREF above its target after a supply edge or a wake | 10 us and 1 ms ramps, dips to 0.3 and 1.2 V, 1.6 to 1.95 V step, EN rise; dips also 30 samples at ff_hot |  | 5.436 | 31.67 | % | macro, extracted core |
+| Fall of VREF once past half its target | the same testbenches |  | 5.149 | 5.412 | % | macro, extracted core |
+| Settling to 1% after a dip to 1.2 V | each corner's supply, 50 us at 1.2 V, code 13 reloaded |  | 0.02764 | 0.03519 | ms | macro, extracted core |
+| Highest VBG while the start-up fires | ramps and EN rise, and a 10 us ramp at ss, 1.95 V, 70 C |  | 1.012 | 1.067 | V | macro, extracted core |
+| Lowest VBG after the start-up's first release | the same testbenches | 0.8134 | 0.9903 |  | V | macro, extracted core |
+| Supply current, EN low | tt, 1.8 V, 27 C |  | 14.89 | 14.89 | nA | macro, extracted core |
+| Settling to 1% after EN rises | full supply, after 1 ms low and after a 10 us pulse |  | 0.2569 | 0.3349 | ms | macro, extracted core |
+| Start-up injection over the branch current | zero state, 1.6 and 1.95 V, 30 samples each corner | 2.219 | 2.373 | 2.797 |  | macro, extracted core |
 | Start-up current once the core is up | each corner |  | 6.211 | 8.199 | nA | macro, extracted core |
-| Power-on reset release, rising VDD | slow ramp | 1.18 | 1.31 | 1.403 | V | bg_por schematic |
+| Power-on reset release, rising VDD | slow ramp | 1.179 | 1.31 | 1.403 | V | bg_por schematic |
+| Power-on reset release after a dip to 0.3 V | 1 ms and 10 ms edges; also 30 samples at ff_hot | 1.156 | 1.292 | 1.419 | V | bg_por schematic |
 | Power-on reset trip, falling VDD | slow ramp | 1.046 | 1.182 | 1.28 | V | bg_por schematic |
 | Supply rejection | 1 kHz | 41.42 | 43.08 |  | dB | macro, extracted core |
 | Output noise, 0.1 to 10 Hz, peak to peak | estimated from .noise |  | 1092 | 1092 | uV | macro, extracted core |
@@ -132,7 +133,7 @@ The buffer's output resistance is about 1 MOhm, so the measuring path must load 
 
 ## Power-down
 
-With EN low, pbias is pulled to VDD and o1 to VSS, so the core, the ladder, the op-amp and the buffer carry no current, the start-up is disarmed and VREF is pulled to VSS through a small NMOS. The power-on reset stays on, so a dip during power-down still resets the trim register, which otherwise keeps its code. The supply current with EN low is 12.5 nA at tt, 1.8 V and 27 C (enable testbench, see the table). The chip must hold the brown-out comparator's output while EN is low, because its reference input then sits at VSS.
+With EN low, pbias is pulled to VDD and o1 to VSS, so the core, the ladder, the op-amp and the buffer carry no current, the start-up is disarmed and VREF is pulled to VSS through a small NMOS. The power-on reset stays on, so a dip during power-down still resets the trim register, which otherwise keeps its code. The supply current with EN low is 14.9 nA at tt, 1.8 V and 27 C (enable testbench, see the table). The chip must hold the brown-out comparator's output while EN is low, because its reference input then sits at VSS.
 
 When EN rises the macro starts from the zero state as at power-up and VREF settles within 1% in the time given in the table, after a long low period and after a 10 us pulse alike.
 
@@ -142,7 +143,7 @@ The start-up injects a copy of the power-on reset's PTAT current, two to three t
 
 After a 1 ms ramp VREF can sag by up to a few percent of its target while the core is parked, after a dip to 0.3 V it overshoots its target by up to 3.5% for about 0.1 ms, and after a dip to 1.2 V, or on a 10 us supply step between 1.6 and 1.95 V, it moves by up to several percent for tens of microseconds (see the table and signoff/pending). A brown-out comparator fed by VREF should therefore be blanked for 0.2 ms after a supply edge of more than 0.3 V in 10 us, and an LDO fed by VREF sees the same step on its reference.
 
-While VDD is below the release voltage of bg_por, POR_N is low and the register holds 32. Once POR_N rises, the register raises request on its second clk edge, and the OTP read path answers with the stored code. VREF settles first toward the mid-code value and then, after the load, to the trimmed value. A dip of the storage capacitor to 0.3 V erases any register. On a slow fall bg_por asserts POR_N at its trip voltage. On a fast fall (10 us edges) it may not assert before VDD drops below the flip-flops' working voltage, where the register takes neither clock nor reset, but on the way back up it holds POR_N low from below 1.0 V until the release voltage, and the cycle repeats.
+While VDD is below the release voltage of bg_por, POR_N is low and the register holds 32. Once POR_N rises, the register raises request on its second clk edge, and the OTP read path answers with the stored code. VREF settles first toward the mid-code value and then, after the load, to the trimmed value. A dip of the storage capacitor to 0.3 V erases any register. On a slow fall bg_por asserts POR_N at its trip voltage. On a fast fall (10 us edges) it may not assert before VDD drops below the flip-flops' working voltage, where the register takes neither clock nor reset, but on the way back up it holds POR_N low from below 1.0 V until the release voltage, and the cycle repeats. After a dip with slow edges (1 ms and 10 ms in the testbench) it releases at 1.16 to 1.42 V, as after a ramp.
 
 The testbenches supply_dip, powerup_fast_reg and powerup_slow_reg run this sequence with bg_por in transistors and the register's RTL in Icarus through d_cosim. The register's supply model scrambles its code while VDD is below 0.5 V and ignores clock and reset below 1.0 V, the working voltage of the kit's flip-flops (0.90 to 0.96 V in the recorded run runs/flop_retention.txt). In these testbenches the register takes its code from a behavioural OTP programmed with code 13, which answers at its longest access time, and each testbench fails unless the register reads 13 before the dip and at the end and VREF lies within one step of code 13's DC value.
 
