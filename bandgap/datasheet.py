@@ -49,15 +49,15 @@ ENTRIES = (
           "", "startup_1ms_reg", "ms"),
     Entry("Settling to 1% after a dip to 0.3 V", "1.8 V, 50 us at 0.3 V, code 13 reloaded",
           "", "startup_dip", "ms"),
-    Entry("Highest VREF during power-up, a dip or a wake", "every ramp, dip and enable testbench", "",
+    Entry("Highest VREF during power-up, a dip or a wake", "every ramp, dip and enable testbench, with 5 pF and both gates on VREF", "",
           "vref_peak_fast vref_peak_slow vref_peak_dip vref_peak_fast_reg vref_peak_slow_reg vref_peak_enable", "V",
           typical="vref_peak_dip"),
     Entry("VREF above its target after a supply edge or a wake",
-          "10 us and 1 ms ramps, dips to 0.3 and 1.2 V, 1.6 to 1.95 V step, EN rise; dips also 30 samples at ff_hot",
+          "10 us and 1 ms ramps, dips to 0.3 and 1.2 V, 1.6 to 1.95 V step, EN rise, with 5 pF and both gates on VREF; dips also 30 samples at ff_hot",
           "", "vref_over_fast vref_over_slow vref_over_offset vref_over_fast_reg vref_over_slow_reg vref_over_supply_dip "
           "vref_over_shallow_dip vref_over_line_step vref_over_enable vref_over_dip_mismatch vref_over_shallow_dip_mismatch",
           "%", typical="vref_over_line_step"),
-    Entry("Fall of VREF once past half its target", "the same testbenches",
+    Entry("Fall of VREF once past half its target", "the same testbenches, with 5 pF and both gates on VREF",
           "", "vref_droop_fast vref_droop_slow vref_droop_offset vref_droop_fast_reg vref_droop_slow_reg "
           "vref_droop_supply_dip vref_droop_shallow_dip vref_droop_line_step vref_droop_enable "
           "vref_droop_dip_mismatch vref_droop_shallow_dip_mismatch", "%", typical="vref_droop_line_step"),

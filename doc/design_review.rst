@@ -338,6 +338,11 @@ The landing was read as a circuit, from its netlists, its figures at the corners
      - high
      - A live flag gates the start flag's pull-up.
      - por_dip rows, 1.0 V or more: met.
+   * - 37
+     - Documents gave request one clk edge early, omitted otp_strobe's pulse as POR_N falls after trim_error, and left the VREF peak figures without their 5 pF load.
+     - low
+     - Pin tables and datasheet corrected.
+     - RTL and benches/loads.sp read.
 
 Open question of the plan
 -------------------------

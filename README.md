@@ -33,7 +33,7 @@ The core is a resistor-loaded Kuijk bandgap with an 8:1 pnp_05v5 array and res_h
 | VSS | ground | 0 V | Core ground: PNP bases, ladder bottom, NMOS sources |
 | VSUB | ground | 0 V | Substrate: PNP collectors, NMOS and resistor bodies |
 | t0 to t5 | input | CMOS, VDD rails | Trim code, 32 is mid code, must be driven to a rail at all times |
-| VREF | output | 0.600 V | Buffered reference, up to 5 pF and two MOS gates |
+| VREF | output | 0.600 V | Buffered reference, 5 pF and two MOS gates |
 | POR_N | output | CMOS, VDD rails | Power-on reset from VDD alone, low while VDD is below the release voltage, independent of EN |
 | EN | input | CMOS, VDD rails | High: reference on. Low: every branch off except the power-on reset, VREF pulled to VSS |
 
@@ -49,7 +49,7 @@ The trim register (rtl/trim_reg.sv) and its OTP read path (rtl/otp_read.sv) are 
 | code_in[5:0] | input | Code from the controller, for the production trim before the OTP is programmed |
 | trim[5:0] | output | To t0 to t5 |
 | request | output | Rises on the first clk edge after the reset is released, falls when a code is loaded |
-| otp_strobe | output | OTP read strobe, follows request with no register, once per reset |
+| otp_strobe | output | OTP read strobe, follows request with no register, once per reset. After a read that ended with trim_error it also pulses for about one flip-flop delay as POR_N falls |
 | otp_address[3:0] | output | Address of the trim word, fixed at 0 |
 | otp_data[7:0] | input | Trim word: code in bits 5 to 0, programmed flag in bit 6, bit 7 for odd parity over all eight bits |
 | otp_ready | input | High while otp_data is valid, within two clk periods of the strobe (the OTP's longest access time) |

@@ -36,7 +36,7 @@ Macro (bandgap):
 | VSS | ground | 0 V | Core ground: PNP bases, ladder bottom, NMOS sources |
 | VSUB | ground | 0 V | Substrate: PNP collectors, NMOS and resistor bodies, every p-tap |
 | TRIM[5:0] | input | CMOS, VDD rails | Trim code, 32 is mid code. Drive every pin to a rail at all times |
-| VREF | output | 0.600 V | Buffered reference, up to 5 pF and two MOS gates |
+| VREF | output | 0.600 V | Buffered reference, 5 pF and two MOS gates |
 | POR_N | output | CMOS, VDD rails | Power-on reset, low while VDD is below the release voltage, independent of EN |
 | EN | input | CMOS, VDD rails | High: reference on. Low: every branch off except the power-on reset, VREF pulled to VSS |
 
@@ -52,7 +52,7 @@ Trim block (trim_top, the register trim_reg and its OTP read path otp_read):
 | code_in[5:0] | input | Code from the controller |
 | trim[5:0] | output | To TRIM[5:0] |
 | request | output | Rises on the first clk edge after the reset is released, falls when a code has been loaded |
-| otp_strobe | output | OTP read strobe, follows request with no register between, once per reset |
+| otp_strobe | output | OTP read strobe, follows request with no register between, once per reset. After a read that ended with trim_error it also pulses for about one flip-flop delay as POR_N falls |
 | otp_address[3:0] | output | Address of the trim word, fixed at 0 |
 | otp_data[7:0] | input | Trim word: code in bits 5 to 0, programmed flag in bit 6, bit 7 for odd parity over all eight bits |
 | otp_ready | input | High while otp_data is valid. The OTP must raise it within two clk periods of the strobe |
@@ -80,9 +80,9 @@ Figures from the sign-off run `signoff run signoff/ilmtrimbandgap.toml` of commi
 | Settling to 1% after a 10 us supply ramp, register in the loop | code 13 reloaded |  | 0.283 | 0.3612 | ms | macro, extracted core |
 | Settling to 1% after a 1 ms supply ramp, register in the loop | code 13 reloaded |  | 0.9023 | 1.056 | ms | macro, extracted core |
 | Settling to 1% after a dip to 0.3 V | 1.8 V, 50 us at 0.3 V, code 13 reloaded |  | 0.2045 | 0.2081 | ms | macro, extracted core |
-| Highest VREF during power-up, a dip or a wake | every ramp, dip and enable testbench |  | 0.6081 | 0.617 | V | macro, extracted core |
-| VREF above its target after a supply edge or a wake | 10 us and 1 ms ramps, dips to 0.3 and 1.2 V, 1.6 to 1.95 V step, EN rise; dips also 30 samples at ff_hot |  | 5.436 | 31.67 | % | macro, extracted core |
-| Fall of VREF once past half its target | the same testbenches |  | 5.149 | 5.412 | % | macro, extracted core |
+| Highest VREF during power-up, a dip or a wake | every ramp, dip and enable testbench, with 5 pF and both gates on VREF |  | 0.6081 | 0.617 | V | macro, extracted core |
+| VREF above its target after a supply edge or a wake | 10 us and 1 ms ramps, dips to 0.3 and 1.2 V, 1.6 to 1.95 V step, EN rise, with 5 pF and both gates on VREF; dips also 30 samples at ff_hot |  | 5.436 | 31.67 | % | macro, extracted core |
+| Fall of VREF once past half its target | the same testbenches, with 5 pF and both gates on VREF |  | 5.149 | 5.412 | % | macro, extracted core |
 | Settling to 1% after a dip to 1.2 V | each corner's supply, 50 us at 1.2 V, code 13 reloaded |  | 0.02764 | 0.03519 | ms | macro, extracted core |
 | Highest VBG while the start-up fires | ramps and EN rise, and a 10 us ramp at ss, 1.95 V, 70 C |  | 1.012 | 1.067 | V | macro, extracted core |
 | Lowest VBG after the start-up's first release | the same testbenches | 0.8134 | 0.9903 |  | V | macro, extracted core |
@@ -141,9 +141,9 @@ When EN rises the macro starts from the zero state as at power-up and VREF settl
 
 The start-up injects a copy of the power-on reset's PTAT current, two to three times the core's branch current, while VBG is low, and lets VBG rise to between 0.7 and 1.0 V. The op-amp's second stage then takes the current over as its compensation node charges, and the injection fades without a step, so the start-up fires once per power-up or wake, also at slow process, 1.95 V and 70 C. VREF rests below its target for 0.1 to 0.3 ms while that node charges, as the power-up curves show. The start-up's own current is under 10 nA once the core is up. In a dip to 0.3 V it does not fire, because the loop brings VBG back before the start-up arms.
 
-After a 1 ms ramp VREF can sag by up to a few percent of its target while the core is parked, after a dip to 0.3 V it overshoots its target by up to 3.5% for about 0.1 ms, and after a dip to 1.2 V, or on a 10 us supply step between 1.6 and 1.95 V, it moves by up to several percent for tens of microseconds (see the table and signoff/pending). A brown-out comparator fed by VREF should therefore be blanked for 0.2 ms after a supply edge of more than 0.3 V in 10 us, and an LDO fed by VREF sees the same step on its reference.
+After a 1 ms ramp VREF can sag by up to a few percent of its target while the core is parked, after a dip to 0.3 V it overshoots its target by up to 3.5% for about 0.1 ms, and after a dip to 1.2 V, or on a 10 us supply step between 1.6 and 1.95 V, it moves by up to several percent for tens of microseconds (see the table and signoff/pending). A brown-out comparator fed by VREF should therefore be blanked for 0.2 ms after a supply edge of more than 0.3 V in 10 us, and an LDO fed by VREF sees the same step on its reference. With less than 5 pF on VREF, VREF overshoots further during power-up.
 
-While VDD is below the release voltage of bg_por, POR_N is low and the register holds 32. Once POR_N rises, the register raises request on its second clk edge, and the OTP read path answers with the stored code. VREF settles first toward the mid-code value and then, after the load, to the trimmed value. A dip of the storage capacitor to 0.3 V erases any register. On a slow fall bg_por asserts POR_N at its trip voltage. On a fast fall (10 us edges) it may not assert before VDD drops below the flip-flops' working voltage, where the register takes neither clock nor reset, but on the way back up it holds POR_N low from below 1.0 V until the release voltage, and the cycle repeats. After a dip with slow edges (1 ms and 10 ms in the testbench) it releases at 1.16 to 1.42 V, as after a ramp.
+While VDD is below the release voltage of bg_por, POR_N is low and the register holds 32. Once POR_N rises, the register raises request on its third clk edge, and the OTP read path answers with the stored code. VREF settles first toward the mid-code value and then, after the load, to the trimmed value. A dip of the storage capacitor to 0.3 V erases any register. On a slow fall bg_por asserts POR_N at its trip voltage. On a fast fall (10 us edges) it may not assert before VDD drops below the flip-flops' working voltage, where the register takes neither clock nor reset, but on the way back up it holds POR_N low from below 1.0 V until the release voltage, and the cycle repeats. After a dip with slow edges (1 ms and 10 ms in the testbench) it releases at 1.16 to 1.42 V, as after a ramp.
 
 The testbenches supply_dip, powerup_fast_reg and powerup_slow_reg run this sequence with bg_por in transistors and the register's RTL in Icarus through d_cosim. The register's supply model scrambles its code while VDD is below 0.5 V and ignores clock and reset below 1.0 V, the working voltage of the kit's flip-flops (0.90 to 0.96 V in the recorded run runs/flop_retention.txt). In these testbenches the register takes its code from a behavioural OTP programmed with code 13, which answers at its longest access time, and each testbench fails unless the register reads 13 before the dip and at the end and VREF lies within one step of code 13's DC value.
 
