@@ -35,4 +35,4 @@ The designs of the flag below were simulated with por_dip at the three corners, 
 * The same live flag with a stronger xsd of one, two, four or six reference units, or with an extra sink on st gated by live and nb, to end the kick sooner. The stronger the sink, the lower the 1 ms overshoot (vref_over_slow 1.54% with two units, 0.95% with the gated sink and 0.68% with six, at ff_hot), but st then fell before the kicked reference had settled, so the detector's sink was still short and POR_N released early at ff_hot: at 1.09 V after the 1 ms dip with one unit, at 0.84 and 0.82 V after the 10 ms dip with two units and with the gated sink, and at 0.49 V on the slow ramp from 0 V with four or six units. Not kept.
 * The kept design: the live flag with the pull-up of st made long (W=0.42 L=8). It still lifts st in both slow dips at every corner, but on a ramp st rises no further than the cap to VDD takes it, so the kick and the PTAT copies stay as they were.
 
-With the kept design POR_N releases after the slow dips at 1.183, 1.316 and 1.419 V with 1 ms edges and at 1.162, 1.292 and 1.387 V with 10 ms edges at ff_hot, tt and ss_cold, and at 1.178 to 1.190 V and 1.156 to 1.169 V over the 30 samples at ff_hot (signoff run of commit 7e2a3ba, schematic). por_trip reads a trip of 1.046 to 1.280 V and a release of 1.179 to 1.403 V, as before. bg_por draws the live flag's branch on top, 14.8, 11.7 and 23.3 nA at tt, ss_cold and ff_hot against 12.9, 10.3 and 20.6 nA, and the macro's current with EN low is 14.9 nA at tt. In a copy of the 10 ms dip that saves bg_por's nodes, st rises as the reference dies on the way down, and the reference starts again near 0.8 V on the way up at the three corners. The 1 ms ramp rows read as before (vref_over_offset 0.871% and vref_over_slow 1.83% at ff_hot).
+With the kept design POR_N releases after the slow dips at 1.183, 1.316 and 1.419 V with 1 ms edges and at 1.162, 1.292 and 1.387 V with 10 ms edges at ff_hot, tt and ss_cold, and at 1.178 to 1.190 V and 1.156 to 1.169 V over the 30 samples at ff_hot (signoff run of commit 7e2a3ba, schematic). por_trip reads a trip of 1.046 to 1.280 V and a release of 1.179 to 1.403 V, as before. bg_por draws the live flag's branch on top, 14.8, 11.7 and 23.3 nA at tt, ss_cold and ff_hot against 12.9, 10.3 and 20.6 nA, and the macro's current with EN low is 14.9 nA at tt. In a copy of the 10 ms dip that saves bg_por's nodes, st rises on the way back up once VDD passes 0.5 to 0.7 V, and the reference runs again before VDD reaches 0.85 V at the three corners. The 1 ms ramp rows read as before (vref_over_offset 0.871% and vref_over_slow 1.83% at ff_hot).
